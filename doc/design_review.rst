@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work started, from the specification and the plan alone.
+Each finding below gives the failing case, how severe it is, the fix carried into the design
+(or the reason for none), and the sign-off row or recorded run that covers it. Findings R1 to R9
+come from the first review of the plan; S1 to S3 from a second one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - With the clocks held at the operating point nothing gives the loop a DC path, so a 2 mV
+       OTA offset rails the output and leaves up to 0.9 V on Cfb. Only the ripple loop, through
+       Rb, drains it after the clocks start (0.3 to 0.5 V/ms), so settling takes 1.5 to 5 ms
+       and the offset samples read high.
+     - Blocks rrl_settle, rrl_ripple, rrl_drift and offset
+     - Pin ``rst``: transmission gates across xp-xn, sp-sn, outp-outn and each integrating
+       capacitor. Every bench holds it through the operating point and releases it at 5 us.
+     - Rows rrl_settle, rrl_overshoot, offset; ``make reset-off`` runs the ripple bench with rst
+       never raised (result in ``doc/notes/reset-off.rst``)
+   * - R2
+     - A DC input present at the operating point charges Cin but not Cfb, so the output starts
+       with a square wave of G times the input that drains slowly and biases the gain window.
+     - Likely fails model_gain
+     - The reset also shorts xp-xn, so Cin starts with no differential charge.
+     - Row function; the clocked bench prints ``chop_amp_mv``, the chopping-frequency output
+       amplitude over its window
+   * - R3
+     - A Gm3 tail of 1 uA gives too little correction range (about 4 mV) for the 2 mV test plus
+       mismatch.
+     - Degrades margin
+     - Gm3 tail 3 uA with rppd source degeneration.
+     - Ripple bench at an 8 mV skew at ss_cold (crossing run); row idd
+   * - R4
+     - At ff_hot a 20 MOhm Rb falls to 13.6 MOhm, the ripple loop's zero rises to 1.37 kHz
+       and the loop rings (about 20 % reversed ripple).
+     - Likely fails rrl_overshoot
+     - Rb = 30 MOhm in six rhigh pieces a side.
+     - Row rrl_overshoot at ff_hot
+   * - R5
+     - A bridge fed from the macro's own supply adds 1.2 mA to the supply current reading.
+     - Falsifies idd
+     - The bridge has a source of its own; the macro's vdd source feeds nothing else.
+     - Row idd; the clocked bench also prints ``idd_held_ua`` with the clocks held
+   * - R6
+     - The differential loop gain crosses 0 dB upwards near a few hertz (the Rb-Cfb high-pass)
+       before its real crossing, and a loop broken at the summing nodes leaves out the ripple
+       loop's path.
+     - Misreads pm_dm_a and pm_dm_b
+     - The loop is broken at the OTA outputs and the margin is read at the last downward 0 dB
+       crossing.
+     - Rows pm_*; ``tests/test_stb_post.py`` checks the extractor on a loop with two crossings
+   * - R7
+     - The offset budget was written at the OTA input and left out the second stage's loads;
+       at the amplifier input the linear sum was 66.6 uV.
+     - Degrades margin
+     - Budget kept at the amplifier input; A1 of at least 48 dB and second-stage devices of at
+       least 20 um^2.
+     - Row offset (20 mismatch samples)
+   * - R8
+     - CI was counted at 75 clocked milliseconds with offset samples at three corners.
+     - Partly rejected
+     - Sign-off runs mismatch samples at the typical corner only. The first clocked millisecond
+       is timed and recorded.
+     - CI time recorded with each full run (README)
+   * - R9
+     - The kit's long-channel PMOS threshold at ss is 0.41 V, so at ss_cold the transmission
+       gates' PMOS halves are nearly off at vdd/2.
+     - Degrades margin
+     - CH1 and CH3 pass the signal through their NMOS halves: L of at least 0.5 um and NMOS
+       W of at least 5 um.
+     - Rows function and zin at ss_cold
+   * - S1
+     - The production trim reads the gain from one output at +10 mV. A chip with a true gain of
+       20.00 and +60 uV of input offset reads 20.12, is trimmed two codes low and, after the
+       budgeted drift, ends at 19.78.
+     - Fails gain_trimmed on such a chip
+     - One gain measurement is (vout(+10 mV) - vout(-10 mV))/20 mV in the production trim and
+       in the trim bench, so the offset cancels. The model's draws must include offset.
+     - ``tests/test_trim.py`` (offset cancels in the two-point gain and leaves the code
+       unchanged); the model's trim_choice once the model is built
+   * - S2
+     - The ripple bench's drift and the model's gain error are signed, so a fall of 5 mV/ms or a
+       model 3 % low would pass rows that have only a maximum.
+     - Passes a failing row
+     - ``drift_mv_per_ms`` is the size of the slope; ``gain_err_pct`` must be the size of the
+       error when the model is built.
+     - ``tests/test_ripple_post.py`` with falling and rising drift; the model's own tests
+   * - S3
+     - One gain measurement at code 16 cannot reveal the other bits' weights: with the 8-unit
+       bit 1 % heavy a chip needing +7.52 LSB is given code 24 (error 0.56 LSB) where 23 (0.52
+       LSB) is better, so trim_choice misses. Draws without bit mismatch pass by construction.
+     - Fails or hollows trim_choice
+     - The model's draws must carry each bit's own mismatch, and trim_choice must run before
+       the array is drawn, so that the unit size can be chosen to leave no miss.
+     - Not built yet: the model and row trim_choice stand in the pending list with this rule

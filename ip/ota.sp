@@ -1,0 +1,56 @@
+* Two-stage chopped OTA
+.subckt ota sp sn d1p d1n outp outn cmc nb clk clkb bias vdd vss skew=0
+
+* tail
+xtail tail bias vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 16 units of the pb cell: 16 uA
+* input pair
+xinp ap sp tail vdd sg13_lv_pmos w={96u*(1+skew)} l=3u ng=6 as={23.04p*(1+skew)} ad={18.24p*(1+skew)} ps={130.9u*(1+skew)} pd={98.28u*(1+skew)} ; W*L 288 um^2 for 1/f and matching; body at vdd lifts the tail at ff_hot
+xinn an sn tail vdd sg13_lv_pmos w=96u l=3u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u
+* pmos cascodes
+xcasp d1p vss ap vdd sg13_lv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; gate at vss: its Vsg (body at vdd) places the pair drain
+xcasn d1n vss an vdd sg13_lv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* nmos cascodes
+xncasp d1p vcas xp vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xncasn d1n vcas xn vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* nmos loads
+xloadp xp cmc vss vss sg13_lv_nmos w=16u l=8u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; W*L 128 um^2, strong inversion: low gm and 1/f; 8 x replica
+xloadn xn cmc vss vss sg13_lv_nmos w=16u l=8u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* output chopper
+xch2 d1p d1n g2p g2n clk clkb vdd vss chop wn=0.5u wp=1u l=0.13u ; small: high-impedance node
+
+* second stage
+xdrvp outp g2p vss vss sg13_lv_nmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; W*L 20 um^2: offset/A1 small; Vgs places d1
+xdrvn outn g2n vss vss sg13_lv_nmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsrcp outp bias vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 8 units of the pb cell: 8 uA
+xsrcn outn bias vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* miller compensation
+xcmp outp millp cap_cmim w=63.2u l=63.2u ; 6 pF: CM loop crossover near 220 kHz
+xcmn outn milln cap_cmim w=63.2u l=63.2u
+xrzp millp g2p vss rppd w=1u l=77u ; about 20 kOhm, above 1/gm2
+xrzn milln g2n vss rppd w=1u l=77u
+
+* cascode and tail bias
+xbsrc vcas bias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.5 uA
+xbcas vcas vcas nb vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbdio nb nb vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; with bcas: loads sit near 0.28 V
+xcmfix cmc bias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fixed 1 uA of the 1.19 uA replica current
+* load replica diode, set by the cmfb block through cmc
+xrepc cmc vcas xr vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrep xr cmc vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of a load
+
+* wiring
+xwtail tail vss cparasitic c=5f
+xwap ap vss cparasitic c=3f
+xwan an vss cparasitic c=3f
+xwxp xp vss cparasitic c=3f
+xwxn xn vss cparasitic c=3f
+xwg2p g2p vss cparasitic c=5f
+xwg2n g2n vss cparasitic c=5f
+xwmillp millp vss cparasitic c=2f
+xwmilln milln vss cparasitic c=2f
+xwcmc cmc vss cparasitic c=10f
+xwvcas vcas vss cparasitic c=8f
+xwnb nb vss cparasitic c=5f
+xwxr xr vss cparasitic c=2f
+.ends ota

@@ -1,0 +1,98 @@
+* Ripple-reduction loop
+.subckt rrl outp outn d1p d1n vicm clk clkb rst bias vdd vss
+
+* sense capacitors
+xcsensep sensep outp cap_cmim w=18.2u l=18.2u ; 0.5 pF, bottom plate on the driven output
+xcsensen sensen outn cap_cmim w=18.2u l=18.2u ; 0.5 pF
+xwiresensep sensep vss cparasitic c=5f
+xwiresensen sensen vss cparasitic c=5f
+
+* demodulating chopper CH4
+xch4 sensep sensen sump sumn clk clkb vdd vss chop wn=0.5u wp=0.5u l=0.13u ; NMOS switches at 0.35 V; PMOS of equal W for opposite feedthrough
+xwiresump sump vss cparasitic c=10f
+xwiresumn sumn vss cparasitic c=10f
+
+* reset phase inverter
+xresetinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xresetinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwirerstb rstb vss cparasitic c=5f
+
+* integrators
+xintegratorp sump intp vicm cmcontrol rst rstb bias vdd vss rrl_integrator
+xintegratorn sumn intn vicm cmcontrol rst rstb bias vdd vss rrl_integrator
+xwireintp intp vss cparasitic c=30f ; route to Gm3 and Cint bottom plate
+xwireintn intn vss cparasitic c=30f
+
+* output common mode
+xcmfb intp intn vicm cmcontrol bias vdd vss rrl_cmfb
+xwirecmcontrol cmcontrol vss cparasitic c=5f
+
+* Gm3 correction pair
+xgm3 intp intn d1p d1n bias vdd vss rrl_gm3
+.ends rrl
+
+* Miller integrator, one side
+.subckt rrl_integrator sum out ref control rst rstb bias vdd vss
+
+* integrating capacitor
+xcint sum out cap_cmim w=57.7u l=57.7u ; 5 pF: 4 fch Cs/Cint = 8000 /s
+
+* reset switch
+xresetn sum rst out vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xresetp sum rstb out vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* tail
+xtail tail bias vdd vdd sg13_lv_pmos w=1.75u l=2u as=0.6p ad=0.6p ps=4.18u pd=4.18u ; 0.875 uA
+xwiretail tail vss cparasitic c=5f
+
+* input pair
+xinref mirror ref tail tail sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; W*L 64 um^2: Ve 0.9 mV rms with the load
+xinsum out sum tail tail sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* mirror load
+xloadref mirror mirror vss vss sg13_lv_nmos w=1.5u l=20u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; long L: low gm, W*L 30 um^2
+xloadout out mirror vss vss sg13_lv_nmos w=1.5u l=20u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xwiremirror mirror vss cparasitic c=5f
+
+* gate leakage return
+* Gate tunnelling of xinsum puts 5-40 pA into sum, which would walk both outputs down
+* by up to 11 V/s; the common-mode loop sets this PMOS to draw the same current out.
+xleakreturn vss control sum vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5-40 pA at control 0.13-0.22 V
+.ends rrl_integrator
+
+* common-mode loop of the integrator outputs
+.subckt rrl_cmfb inp inn ref control bias vdd vss
+
+* tail
+xtail tail bias vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.25 uA
+xwiretail tail vss cparasitic c=3f
+
+* sense and reference pairs
+xsensep sense inp tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak inversion weights the lower output: +9 to +17 mV at 90 mV apart
+xsensen sense inn tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefa control ref tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrefb control ref tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* mirror load
+xloadsense sense sense vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short L: gain about 20 keeps the loop slow and single-pole
+xloadcontrol control sense vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xwiresense sense vss cparasitic c=3f
+.ends rrl_cmfb
+
+* Gm3: degenerated PMOS pair into the OTA first stage
+.subckt rrl_gm3 inp inn d1p d1n bias vdd vss
+
+* tail
+xtail tail bias vdd vdd sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 3 uA
+xwiretail tail vss cparasitic c=5f
+
+* degeneration
+xdegenp tail sourcep vss rppd w=0.5u l=29u ; 15 kOhm plus 1/gm sets Gm3 to 20 uS
+xdegenn tail sourcen vss rppd w=0.5u l=29u
+xwiresourcep sourcep vss cparasitic c=3f
+xwiresourcen sourcen vss cparasitic c=3f
+
+* pair
+xpairp d1p inp sourcep tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide: low Vsg leaves 0.27 V on the tail at 1.08 V
+xpairn d1n inn sourcen tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends rrl_gm3
