@@ -24,9 +24,9 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# ripple bench with rst never raised (design review R1), recorded in doc/notes
+# ripple bench with rst never raised (design review R1); recorded in doc/notes/reset-off.md
 reset-off:
-	$(PYTHON) benches/reset_off.py
+	signoff sim signoff/ccia.toml ripple_noreset --corner tt
 
 clean:
 	rm -rf build

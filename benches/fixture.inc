@@ -3,6 +3,7 @@
 .param vid=10m
 .param code=16
 .param skew=0
+.param rsthigh=1
 .param fch=20k
 
 * bridge on its own supply, 1 kOhm arms
@@ -27,7 +28,7 @@ rclk clks clk 1k
 rclkb clkbs clk_b 1k
 
 * reset released at 5 us
-vrst rsts 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+vrst rsts 0 pwl(0 {vdd*rsthigh} 5u {vdd*rsthigh} 5.01u 0)
 rrst rsts rst 1k
 
 * trim code on static pins

@@ -58,11 +58,17 @@ iinjp 0 oap dc 0 ac 0
 iinjn 0 oan dc 0 ac 0
 
 * With the choppers held nothing sets the outputs or the integrators at DC, so the operating
-* point gets 100 GOhm across each feedback and integrating capacitor; they act below 5 Hz.
+* point gets 100 GOhm across each feedback capacitor and 1 GOhm across each integrating one;
+* they act below 40 Hz. The integrators' own common-mode loop draws a few pA from their summing
+* nodes, so a larger resistor there would pull the integrator outputs off their range.
 rdcfp xarray.fp sp 100g
 rdcfn xarray.fn sn 100g
-rdcip xrrl.intp xrrl.sump 100g
-rdcin xrrl.intn xrrl.sumn 100g
+rdcip xrrl.intp xrrl.sump 1g
+rdcin xrrl.intn xrrl.sumn 1g
+
+* Newton finds this operating point only with a 10 pS shunt on every node; without it ngspice
+* falls back to a transient operating point that leaves the summing nodes unsettled.
+.option rshunt=1e11
 
 .control
 set wr_singlescale

@@ -24,7 +24,7 @@ come from the first review of the plan; S1 to S3 from a second one.
      - Pin ``rst``: transmission gates across xp-xn, sp-sn, outp-outn and each integrating
        capacitor. Every bench holds it through the operating point and releases it at 5 us.
      - Rows rrl_settle, rrl_overshoot, offset; ``make reset-off`` runs the ripple bench with rst
-       never raised (result in ``doc/notes/reset-off.rst``)
+       never raised (result in ``doc/notes/reset-off.md``)
    * - R2
      - A DC input present at the operating point charges Cin but not Cfb, so the output starts
        with a square wave of G times the input that drains slowly and biases the gain window.

@@ -1,0 +1,39 @@
+ota_skew: OTA input offset made by the input-pair width skew, loop closed at DC
+.include ../ip/chop.sp
+.include ../ip/bias.sp
+.include ../ip/ota.sp
+.include ../ip/cmfb.sp
+.include ../ip/rrl.sp
+
+.param vdd=1.2
+.param skew=0.06
+
+* supply, bias and references
+vdd vdd 0 {vdd}
+iib ib 0 2u
+vocm vocm 0 0.6
+vicm vicm 0 0.35
+
+* choppers held straight; ripple loop held in reset, so Gm3 sits at balance
+vclk clk 0 {vdd}
+vclkb clkb 0 0
+vrst rst 0 {vdd}
+
+xbias ib pb vdd 0 bias
+xota sp sn d1p d1n outp outn cmc nb clk clkb pb vdd 0 ota skew={skew}
+xcmfb outp outn vocm cmc nb vdd 0 cmfb
+xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+* unity-gain differential feedback around vicm
+esp sp vicm outp outn -0.5
+esn sn vicm outp outn 0.5
+
+.control
+op
+let vos_mv = (v(sn)-v(sp))*1e3
+let out_cm_v = (v(outp)+v(outn))/2
+print vos_mv out_cm_v
+.endc
+.end

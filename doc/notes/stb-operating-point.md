@@ -1,0 +1,17 @@
+# Stability bench: no DC operating point with the choppers held
+
+**Symptom.** The stb bench reported no phase margin at ss_cold: the loop gain never fell through
+0 dB. The log showed gmin and source stepping failing and ngspice's transient fallback. At tt the
+same fallback converged, but left the summing nodes 110 mV above vicm.
+
+**Cause.** With the choppers held, nothing sets the outputs or the ripple-loop integrators at DC:
+the feedback is through capacitors only. The bench's first DC paths were 100 GOhm across each Cfb
+and each Cint. The integrators' own common-mode loop draws a few pA from their summing nodes,
+which across 100 GOhm pulled the integrator outputs to 0.74 V, turned Gm3 off and railed the
+outputs at ss_cold. The transient fallback is no DC solution: the summing nodes had not settled
+through the 30 MOhm bias resistors.
+
+**Fix.** 1 GOhm across each Cint (its pole lies near 30 Hz, far below the 180-230 kHz
+crossovers), 100 GOhm across each Cfb, and a 10 pS shunt on every node (`.option rshunt=1e11`)
+in the stb deck alone. Newton then converges at tt, ss_cold and ff_hot with no fallback, and the
+margins read 72-78 deg (differential) and 62-72 deg (common mode).
