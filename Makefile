@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sim test unit signoff crossings reset-off plots clean
+.PHONY: all sim test unit signoff crossings reset-off clean
 
 all: test
 
@@ -12,13 +12,22 @@ all: test
 sim:
 	signoff sim signoff/ccia.toml clocked --corner $(CORNER)
 
-# unit tests of the project's measurements and model, then sign-off of every configuration
+# drawn array: build/layout/array.gds from its KLayout script, and its picture doc/array_layout.png
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout layout-png
+layout:
+	$(KLAYOUT) -r layout/array.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot.py
+
+# unit tests of the project's measurements and model, then the layout and sign-off of every configuration
 test: unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -27,6 +36,14 @@ signoff:
 # ripple bench with rst never raised (design review R1); recorded in doc/notes/reset-off.md
 reset-off:
 	signoff sim signoff/ccia.toml ripple_noreset --corner tt
+
+# the shortest benches at the crossings of the specification's ranges, outside sign-off;
+# recorded in doc/crossings.md (skew -0.16 gives 8 mV of OTA offset at ss_cold: ota_skew bench)
+CROSSINGS := ss_hot,ff_low,ss_cold_bcs,ff_hot_wcs
+crossings:
+	signoff sim benches/crossings.toml stb clocked clocked20 ripple --corner $(CROSSINGS) -j 3 --out build/crossings/corners
+	signoff sim benches/crossings.toml ripple --corner ss_cold --at=skew=-0.16 --out build/crossings/skew
+	signoff sim benches/crossings.toml ota_skew --corner ss_cold --at=skew=-0.16,0.06 --out build/crossings/ota_skew
 
 clean:
 	rm -rf build

@@ -5,6 +5,8 @@
 .param skew=0
 .param rsthigh=1
 .param fch=20k
+.param vstep=0
+.param tstep=1
 
 * bridge on its own supply, 1 kOhm arms
 vbr br 0 {vdd}
@@ -12,8 +14,9 @@ rtp br inpb {1k*(1-vid/vdd)}
 rbp inpb 0 {1k*(1+vid/vdd)}
 rtn br innb {1k*(1+vid/vdd)}
 rbn innb 0 {1k*(1-vid/vdd)}
-vip inpb inp 0
-vin innb inn 0
+* input step of -vstep at tstep, in series with the bridge; zero unless a bench sets it
+vip inpb inp pwl(0 0 {tstep} 0 {tstep+1u} {vstep/2})
+vin innb inn pwl(0 0 {tstep} 0 {tstep+1u} {-vstep/2})
 
 * macro supply, bias and references
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-stb: differential and common-mode loop gain with the choppers held straight and crossed
+stb: OTA and integrator loop gains, choppers held straight and crossed
 .include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
@@ -10,22 +10,27 @@ stb: differential and common-mode loop gain with the choppers held straight and 
 .param vdd=1.2
 .param code=16
 
+* Two circuits: the macro, broken at the OTA outputs, and a copy of the ripple loop's blocks,
+* broken at the integrators' common-mode control node. Each needs its own node shunt (see
+* below), so the control section powers one at a time from the reference supply.
+vsupply supply 0 {vdd}
+
 * bridge balanced, on its own supply
-vbr br 0 {vdd}
+ebr br 0 vdd 0 1
 rtp br inp 1k
 rbp inp 0 1k
 rtn br inn 1k
 rbn inn 0 1k
 
 * macro supply, bias and references
-vdd vdd 0 {vdd}
-iib ib 0 2u
+evdd vdd 0 supply 0 1
+giib ib 0 vdd 0 {2u/vdd}
 vocm vocm 0 0.6
 vicm vicm 0 0.35
 
 * choppers held straight; the control section crosses them for phase b
-eclk clk 0 vdd 0 1
-eclkb clkb 0 vdd 0 0
+eclk clk 0 supply 0 1
+eclkb clkb 0 supply 0 0
 vrst rst 0 0
 vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -35,7 +40,7 @@ vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 * the macro's blocks, wired as in ccia except for the break at the OTA outputs
 xbias ib pb vdd 0 bias
-xarray inp inn outp outn sp sn clk clkb rst t0 t1 t2 t3 t4 vdd 0 array
+xarray inp inn outp outn sp sn vicm clk clkb rst t0 t1 t2 t3 t4 vdd 0 array
 xota sp sn d1p d1n oap oan cmc nb clk clkb pb vdd 0 ota
 xcmfb outp outn vocm cmc nb vdd 0 cmfb
 xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl
@@ -59,61 +64,94 @@ iinjn 0 oan dc 0 ac 0
 
 * With the choppers held nothing sets the outputs or the integrators at DC, so the operating
 * point gets 100 GOhm across each feedback capacitor and 1 GOhm across each integrating one;
-* they act below 40 Hz. The integrators' own common-mode loop draws a few pA from their summing
-* nodes, so a larger resistor there would pull the integrator outputs off their range.
+* they act below 40 Hz. This circuit's integrator common mode is held by the 1 GOhm, not by
+* its own loop, which the second circuit measures.
 rdcfp xarray.fp sp 100g
 rdcfn xarray.fn sn 100g
 rdcip xrrl.intp xrrl.sump 1g
 rdcin xrrl.intn xrrl.sumn 1g
 
-* Newton finds this operating point only with a 10 pS shunt on every node; without it ngspice
-* falls back to a transient operating point that leaves the summing nodes unsettled.
-.option rshunt=1e11
+* the ripple loop's blocks, wired as in rrl, on their own supply and bias
+erdd rvdd 0 supply 0 0
+girib rib 0 rvdd 0 {2u/vdd}
+ervicm rvicm 0 rvdd 0 {0.35/vdd}
+erout rout 0 rvdd 0 {0.6/vdd}
+erd1 rd1 0 rvdd 0 {0.45/vdd}
+erclk rclk 0 rvdd 0 1
+erclkb rclkb 0 rvdd 0 0
+vrrst rrst 0 0
+xrbias rib rpb rvdd 0 bias
+xrwpb rpb 0 cparasitic c=10f
+xcsensep sensep rout cap_cmim w=18.2u l=18.2u
+xcsensen sensen rout cap_cmim w=18.2u l=18.2u
+xwiresensep sensep 0 cparasitic c=5f
+xwiresensen sensen 0 cparasitic c=5f
+xch4 sensep sensen sump sumn rclk rclkb rvdd 0 chop wn=0.5u wp=0.5u l=0.13u
+xwiresump sump 0 cparasitic c=10f
+xwiresumn sumn 0 cparasitic c=10f
+xresetinvp rstb rrst rvdd rvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xresetinvn rstb rrst 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xwirerstb rstb 0 cparasitic c=5f
+xintegratorp sump intp rvicm intcontrol rrst rstb rpb rvdd 0 rrl_integrator
+xintegratorn sumn intn rvicm intcontrol rrst rstb rpb rvdd 0 rrl_integrator
+xwireintp intp 0 cparasitic c=30f
+xwireintn intn 0 cparasitic c=30f
+xintcmfb intp intn rvicm intdrive rpb rvdd 0 rrl_cmfb
+xwirecmcontrol intdrive 0 cparasitic c=5f
+xgm3 intp intn rd1 rd1 rpb rvdd 0 rrl_gm3
+
+* loop break at the integrators' control node, between rrl_cmfb and the integrators
+vbrkc intcontrol intdrive dc 0 ac 0
+iinjc 0 intdrive dc 0 ac 0
+
+* The OTA outputs (rout, at vocm) close their own loop far above this one's crossover, and
+* Gm3's drains (rd1) sit near the first stage's level, 0.44 to 0.47 V. Nothing sets the
+* integrators' difference at DC, so the operating point gets a differential-only 1 nS from
+* their outputs back into their summing nodes, which acts below 32 Hz. Their common-mode loop balances the few pA of
+* gate leakage into the summing nodes itself, as in the clocked circuit; Newton finds that
+* balance only with 100 GOhm across each integrating capacitor, which carries under 0.1 pA.
+gdcp 0 sump intp intn 0.5n
+gdcn 0 sumn intp intn -0.5n
+rintp intp sump 100g
+rintn intn sumn 100g
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* phase a: straight
-alter vbrkp acmag = 0.5
-alter vbrkn acmag = -0.5
+* Each loop: a voltage and a current injection run, for Middlebrook's combination. The
+* macro's operating point needs more than the default 100 Newton steps.
+option itl1=1000
+* phase b: crossed
+alter eclk gain = 0
+alter eclkb gain = 1
+alter erclk gain = 0
+alter erclkb gain = 1
+* the ripple loop's blocks alone, on the kit's 0.1 pS: a 10 pS shunt at each device node around
+* the summing nodes would draw more than their gate leakage and rail the integrators
+alter evdd gain = 0
+alter erdd gain = 1
+option rshunt=1e13
+* integrators' common-mode loop
+alter vbrkc acmag = 1
 ac dec 20 0.1 100meg
-let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
-alter vbrkp acmag = 0
-alter vbrkn acmag = 0
-alter iinjp acmag = 0.5
-alter iinjn acmag = -0.5
+let tv = -v(intdrive) / v(intcontrol)
+alter vbrkc acmag = 0
+alter iinjc acmag = 1
 ac dec 20 0.1 100meg
-let ti = ((0.5 + i(vbrkp)) - (-0.5 + i(vbrkn))) / (i(vbrkn) - i(vbrkp))
+let ti = (1 + i(vbrkc)) / (-i(vbrkc))
 let tvr = real(ac1.tv)
 let tvi = imag(ac1.tv)
 let tir = real(ti)
 let tii = imag(ti)
-wrdata stb_dm_a.dat tvr tvi tir tii
+alter iinjc acmag = 0
+wrdata stb_cmint_b.dat tvr tvi tir tii
 
-alter iinjp acmag = 0
-alter iinjn acmag = 0
-alter vbrkp acmag = 0.5
-alter vbrkn acmag = 0.5
-ac dec 20 0.1 100meg
-let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
-alter vbrkp acmag = 0
-alter vbrkn acmag = 0
-alter iinjp acmag = 0.5
-alter iinjn acmag = 0.5
-ac dec 20 0.1 100meg
-let ti = ((0.5 + i(vbrkp)) + (0.5 + i(vbrkn))) / (-i(vbrkp) - i(vbrkn))
-let tvr = real(ac3.tv)
-let tvi = imag(ac3.tv)
-let tir = real(ti)
-let tii = imag(ti)
-wrdata stb_cm_a.dat tvr tvi tir tii
-
-* phase b: crossed
-alter iinjp acmag = 0
-alter iinjn acmag = 0
-alter eclk gain = 0
-alter eclkb gain = 1
+* the macro alone, on a 10 pS shunt at every node: Newton finds its operating point only so
+alter evdd gain = 1
+alter erdd gain = 0
+option rshunt=1e11
+* differential loop at the OTA outputs
 alter vbrkp acmag = 0.5
 alter vbrkn acmag = -0.5
 ac dec 20 0.1 100meg
@@ -124,12 +162,13 @@ alter iinjp acmag = 0.5
 alter iinjn acmag = -0.5
 ac dec 20 0.1 100meg
 let ti = ((0.5 + i(vbrkp)) - (-0.5 + i(vbrkn))) / (i(vbrkn) - i(vbrkp))
-let tvr = real(ac5.tv)
-let tvi = imag(ac5.tv)
+let tvr = real(ac3.tv)
+let tvi = imag(ac3.tv)
 let tir = real(ti)
 let tii = imag(ti)
 wrdata stb_dm_b.dat tvr tvi tir tii
 
+* output common-mode loop
 alter iinjp acmag = 0
 alter iinjn acmag = 0
 alter vbrkp acmag = 0.5
@@ -142,10 +181,75 @@ alter iinjp acmag = 0.5
 alter iinjn acmag = 0.5
 ac dec 20 0.1 100meg
 let ti = ((0.5 + i(vbrkp)) + (0.5 + i(vbrkn))) / (-i(vbrkp) - i(vbrkn))
+let tvr = real(ac5.tv)
+let tvi = imag(ac5.tv)
+let tir = real(ti)
+let tii = imag(ti)
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+wrdata stb_cmout_b.dat tvr tvi tir tii
+
+* phase a: straight
+alter eclk gain = 1
+alter eclkb gain = 0
+alter erclk gain = 1
+alter erclkb gain = 0
+* differential loop at the OTA outputs
+alter vbrkp acmag = 0.5
+alter vbrkn acmag = -0.5
+ac dec 20 0.1 100meg
+let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+alter vbrkp acmag = 0
+alter vbrkn acmag = 0
+alter iinjp acmag = 0.5
+alter iinjn acmag = -0.5
+ac dec 20 0.1 100meg
+let ti = ((0.5 + i(vbrkp)) - (-0.5 + i(vbrkn))) / (i(vbrkn) - i(vbrkp))
 let tvr = real(ac7.tv)
 let tvi = imag(ac7.tv)
 let tir = real(ti)
 let tii = imag(ti)
-wrdata stb_cm_b.dat tvr tvi tir tii
+wrdata stb_dm_a.dat tvr tvi tir tii
+
+* output common-mode loop
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter vbrkp acmag = 0.5
+alter vbrkn acmag = 0.5
+ac dec 20 0.1 100meg
+let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
+alter vbrkp acmag = 0
+alter vbrkn acmag = 0
+alter iinjp acmag = 0.5
+alter iinjn acmag = 0.5
+ac dec 20 0.1 100meg
+let ti = ((0.5 + i(vbrkp)) + (0.5 + i(vbrkn))) / (-i(vbrkp) - i(vbrkn))
+let tvr = real(ac9.tv)
+let tvi = imag(ac9.tv)
+let tir = real(ti)
+let tii = imag(ti)
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+wrdata stb_cmout_a.dat tvr tvi tir tii
+
+* the ripple loop's blocks alone, on the kit's 0.1 pS: a 10 pS shunt at each device node around
+* the summing nodes would draw more than their gate leakage and rail the integrators
+alter evdd gain = 0
+alter erdd gain = 1
+option rshunt=1e13
+* integrators' common-mode loop
+alter vbrkc acmag = 1
+ac dec 20 0.1 100meg
+let tv = -v(intdrive) / v(intcontrol)
+alter vbrkc acmag = 0
+alter iinjc acmag = 1
+ac dec 20 0.1 100meg
+let ti = (1 + i(vbrkc)) / (-i(vbrkc))
+let tvr = real(ac11.tv)
+let tvi = imag(ac11.tv)
+let tir = real(ti)
+let tii = imag(ti)
+alter iinjc acmag = 0
+wrdata stb_cmint_a.dat tvr tvi tir tii
 .endc
 .end

@@ -15,32 +15,42 @@ from model.params import TRIM_BASE_UNITS  # noqa: E402
 
 REFERENCE_CODE = 16
 VID = 10e-3
+PRODUCTION = {"temp": 27.0, "vdd": 1.2}
+
+# One transient gives both points: +VID until 1 ms, then -VID; ten periods each.
+STEP_AT = "1m"
+PLUS_WINDOW = ("0.5m", "1m")
+MINUS_WINDOW = ("1.25m", "1.75m")
+STOP = "1.75m"
 
 
 class BenchError(Exception):
     pass
 
 
-def deck(vid, code, production):
-    lines = [f"trim gain run vid={vid:g} code={code}",
+def deck(code, production):
+    lines = [f"trim gain run code={code}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT}/ip/rbias.sp"',
              f'.include "{ROOT}/ip/ccia.sp"',
              f'.include "{ROOT}/benches/fixture.inc"',
-             f".param vid={vid}", f".param code={code}"]
+             f".param vid={VID}", f".param vstep={2 * VID}", f".param tstep={STEP_AT}",
+             f".param code={code}"]
     # The fixture's default supply follows the header, so the supply is set again here.
     if production:
-        lines += [".temp 27", ".param vdd=1.2"]
+        lines += [f".temp {PRODUCTION['temp']:g}", f".param vdd={PRODUCTION['vdd']:g}"]
     else:
         lines += [f".param vdd={float(os.environ['SIGNOFF_VDD']):g}"]
-    lines += [".save v(outp) v(outn)", ".tran 20n 1m 0 100n",
-              ".meas tran vout avg par('v(outp)-v(outn)') from=0.5m to=1m", ".end"]
+    lines += [".save v(outp) v(outn)", f".tran 20n {STOP} 0 100n",
+              f".meas tran vplus avg par('v(outp)-v(outn)') from={PLUS_WINDOW[0]} to={PLUS_WINDOW[1]}",
+              f".meas tran vminus avg par('v(outp)-v(outn)') from={MINUS_WINDOW[0]} to={MINUS_WINDOW[1]}",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
 def simulate(folder, name, text):
-    """Run one deck and return its mean differential output; any error stops the bench."""
+    """Run one deck and return its mean differential outputs at +VID and -VID."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     print(f"trim: running {name}", file=sys.stderr, flush=True)
@@ -49,35 +59,40 @@ def simulate(folder, name, text):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", log):
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}); see {name}.log")
-    return read_vout(log, name)
+    return read_measure(log, "vplus", name), read_measure(log, "vminus", name)
 
 
-def read_vout(log, name="run"):
-    found = re.findall(r"(?m)^vout\s*=\s*(\S+)", log)
+def read_measure(log, measure, name="run"):
+    found = re.findall(rf"(?m)^{measure}\s*=\s*(\S+)", log)
     if len(found) != 1:
-        raise BenchError(f"{name}: {len(found)} readings of vout in the log")
+        raise BenchError(f"{name}: {len(found)} readings of {measure} in the log")
     try:
         return float(found[0])
     except ValueError:
-        raise BenchError(f"{name}: vout reads {found[0]!r}") from None
+        raise BenchError(f"{name}: {measure} reads {found[0]!r}") from None
 
 
-def two_point_gain(folder, label, code, production):
-    plus = simulate(folder, f"{label}_plus", deck(+VID, code, production))
-    minus = simulate(folder, f"{label}_minus", deck(-VID, code, production))
-    return gain_from_two_points(plus, minus, VID)
+def is_production_corner():
+    """True where the corner's supply and temperature are the production test's."""
+    return (abs(float(os.environ["SIGNOFF_VDD"]) - PRODUCTION["vdd"]) < 1e-9
+            and abs(float(os.environ["SIGNOFF_TEMP"]) - PRODUCTION["temp"]) < 1e-9)
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         if name not in os.environ:
             sys.exit(f"trim: {name} is not set")
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        reference = two_point_gain(folder, "production", REFERENCE_CODE, production=True)
+        reference = gain_from_two_points(*simulate(folder, "production", deck(REFERENCE_CODE, True)), VID)
         code = choose_code(reference, REFERENCE_CODE, TRIM_BASE_UNITS)
         print(f"trim: gain {reference:.5f} at code {REFERENCE_CODE}, 27 C; chose code {code}", file=sys.stderr)
-        gain = two_point_gain(folder, "corner", code, production=False)
+        # reuse the production run where the corner and the code are the same
+        if code == REFERENCE_CODE and is_production_corner():
+            print("trim: corner equals the production run; its gain stands", file=sys.stderr)
+            gain = reference
+        else:
+            gain = gain_from_two_points(*simulate(folder, "corner", deck(code, False)), VID)
     except (BenchError, ValueError) as error:
         sys.exit(f"trim: {error}")
     print(f"gain_production = {reference:.6g}")

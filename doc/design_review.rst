@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work started, from the specification and the plan alone.
 Each finding below gives the failing case, how severe it is, the fix carried into the design
 (or the reason for none), and the sign-off row or recorded run that covers it. Findings R1 to R9
-come from the first review of the plan; S1 to S3 from a second one.
+come from the first review of the plan, S1 to S3 from a second one, and C1 to C5 from the review
+of the first cut, which read its netlists and ran its benches.
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +68,9 @@ come from the first review of the plan; S1 to S3 from a second one.
    * - R8
      - CI was counted at 75 clocked milliseconds with offset samples at three corners.
      - Partly rejected
-     - Sign-off runs mismatch samples at the typical corner only. The first clocked millisecond
-       is timed and recorded.
-     - CI time recorded with each full run (README)
+     - Revised by C4: a row's samples run at each of its corners, so the offset row runs 20
+       samples at all three. The first clocked millisecond is timed and recorded.
+     - CI time printed by ``.ci/run`` and recorded in the README
    * - R9
      - The kit's long-channel PMOS threshold at ss is 0.41 V, so at ss_cold the transmission
        gates' PMOS halves are nearly off at vdd/2.
@@ -100,4 +101,45 @@ come from the first review of the plan; S1 to S3 from a second one.
      - Fails or hollows trim_choice
      - The model's draws must carry each bit's own mismatch, and trim_choice must run before
        the array is drawn, so that the unit size can be chosen to leave no miss.
-     - Not built yet: the model and row trim_choice stand in the pending list with this rule
+     - Row trim_choice (``model`` bench, 2000 draws at each corner, each MIM drawn); see C5
+   * - C1
+     - In reset both of CH1's gated clocks are low, which turns all four PMOS halves on, so xp
+       and xn sat at the input common mode and the xp-sp and xn-sn reset gates pulled the
+       summing nodes up to it (0.60 V at tt). After release they relaxed to vicm through Rb in
+       about 0.29 ms, and at ss_cold the OTA tail started with 81 mV across it.
+     - Starves the input pair after every reset
+     - The reset ties sp and sn to vicm (the array has a vicm port) and to each other; the
+       xp-sp and xn-sn gates are gone. CH1's all-PMOS reset state is kept on purpose and commented:
+       it holds xp and xn at the input common mode, so Cin keeps no differential charge.
+     - Row sum_cm of the project's own (``clocked.sum_cm_mv`` within 5 mV at every corner);
+       ``doc/notes/array-reset-vicm.md``
+   * - C2
+     - The rows pm_cm_a and pm_cm_b name the weakest common-mode loop, but the stb bench broke
+       only the output CMFB loop. The ripple loop's integrators have a common-mode loop of their
+       own with no margin shown.
+     - A row reads less than it names
+     - The stb bench also breaks the integrators' common-mode loop in both chopper phases and
+       prints each loop's margin and crossover; pm_cm_a and pm_cm_b are the lesser of the two.
+     - Rows pm_cm_a, pm_cm_b; ``tests/test_stb_post.py`` picks the lesser in both orders
+   * - C3
+     - The specification drives 5 pF for inputs up to +-20 mV, but every bench used 10 mV.
+     - Untested range
+     - Bench ``clocked20``: gain from +20 mV and -20 mV in one transient, two-point.
+     - Row gain_20mv of the project's own, with the function row's limits, at every corner
+   * - C4
+     - The offset row ran its samples at tt only and gain_trimmed ran with no mismatch, though
+       both bind at every corner and the trim exists for mismatch.
+     - Rows read less than the specification
+     - The locked rows now run offset on 20 samples and gain_trimmed on 5 at each corner. The
+       trim bench's 27 C run and its corner run include the same header, so they simulate the
+       same draw. One transient steps from +10 to -10 mV (1.75 ms instead of two 1 ms runs), and
+       at tt with code 16 the production run stands for the corner run.
+     - Rows offset, gain_trimmed, gain_trimmed_stretch; CI time printed by ``.ci/run``
+   * - C5
+     - The trim unit (a pair of minimum MIMs, LSB 0.25 %) with the typical chip near the 15/16
+       carry gave about 2 % of chips a code other than the best.
+     - Fails trim_choice
+     - The typical chip is centred on code 16, the measured code, where prediction errors are
+       least. The bank is 31 units of 20 fF behind a series capacitor (LSB 0.50 %), so wiring
+       on the drawn layout keeps the bits binary within 0.5 %. Three attempts are recorded.
+     - Row trim_choice on the extracted array; ``doc/notes/trim-unit.md``

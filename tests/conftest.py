@@ -2,5 +2,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+# project root first, so the model package wins over benches/model.py
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))

@@ -104,3 +104,117 @@ def test_garbled_case_file_fails(tmp_path, header, cell):
 def test_missing_case_file_fails(tmp_path):
     with pytest.raises(stb_post.BadResponse):
         stb_post.read_case(tmp_path / "absent.dat")
+
+
+def integrator_loop(frequency, unity=260.0, pole=1e6, leak=None):
+    """A common-mode loop through an integrator: unity gain at `unity`, one far pole, and with
+    `leak` a lossy integrator whose low-frequency pole sits there."""
+    s = 1j * frequency
+    integrator = unity / s if leak is None else unity / (s + leak)
+    return integrator / (1 + s / pole)
+
+
+def test_lossy_integrator_loop_as_the_bench_sees_it():
+    frequency = np.logspace(-1, 8, 181)
+    margin, crossing = stb_post.phase_margin(frequency, integrator_loop(frequency, leak=0.37))
+    assert crossing == pytest.approx(260.0, rel=0.01)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(260.0 / 1e6)), abs=0.2)
+
+
+def test_inverted_integrator_loop_is_refused():
+    frequency = np.logspace(-1, 8, 181)
+    for leak in (None, 0.37):
+        with pytest.raises(stb_post.BadResponse):
+            stb_post.phase_margin(frequency, -integrator_loop(frequency, leak=leak))
+
+
+def test_integrator_loop_margin_and_crossing():
+    frequency = np.logspace(-1, 8, 181)
+    margin, crossing = stb_post.phase_margin(frequency, integrator_loop(frequency))
+    assert crossing == pytest.approx(260.0, rel=0.01)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(260.0 / 1e6)), abs=0.1)
+
+
+def test_integrator_loop_with_near_pole_loses_margin():
+    frequency = np.logspace(-1, 8, 181)
+    margin, crossing = stb_post.phase_margin(frequency, integrator_loop(frequency, unity=1e3, pole=1e3))
+    # |T| = 1 where (f/1e3) sqrt(1 + (f/1e3)^2) = 1
+    expected = 1e3 * np.sqrt((np.sqrt(5) - 1) / 2)
+    assert crossing == pytest.approx(expected, rel=0.01)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(expected / 1e3)), abs=0.5)
+
+
+def write_response(path, frequency, loop):
+    """A case file whose ratios combine to the given return ratio: a break with no source
+    impedance, where Tv is the return ratio and Ti is infinite (here 1e12)."""
+    current = np.full_like(loop, 1e12)
+    rows = zip(frequency, loop.real, loop.imag, current.real, current.imag)
+    write_case(path, [tuple(row) for row in rows])
+
+
+def write_folder(folder, margins, log="No. of Data Rows : 181\n"):
+    """A run folder with every case, each a two-pole loop of the given margin."""
+    frequency = np.logspace(-1, 8, 901)
+    for case in stb_post.CASES:
+        second = {45: 1e4, 60: 1.8e4, 70: 2.8e4, 80: 5.7e4}[margins[case]]
+        write_response(folder / f"stb_{case}.dat", frequency, two_pole(frequency, 1e3, 10.0, second))
+    if log is not None:
+        (folder / "run.log").write_text(log)
+
+
+@pytest.mark.parametrize("cmout, cmint", [(60, 80), (80, 60), (45, 70), (70, 45)])
+def test_weakest_common_mode_loop_is_picked_in_either_order(tmp_path, cmout, cmint):
+    margins = {"dm_a": 70, "dm_b": 70, "cmout_a": cmout, "cmout_b": cmint,
+               "cmint_a": cmint, "cmint_b": cmout}
+    write_folder(tmp_path, margins)
+    values = stb_post.figures(tmp_path)
+    lesser_a = min(values["pm_cmout_a"], values["pm_cmint_a"])
+    lesser_b = min(values["pm_cmout_b"], values["pm_cmint_b"])
+    assert abs(values["pm_cmout_a"] - values["pm_cmint_a"]) > 8
+    assert values["pm_cm_a"] == lesser_a
+    assert values["pm_cm_b"] == lesser_b
+    low = "cmout" if cmout < cmint else "cmint"
+    high = "cmint" if low == "cmout" else "cmout"
+    assert values["pm_cm_a"] == values[f"pm_{low}_a"] < values[f"pm_{high}_a"]
+    assert values["pm_cm_b"] == values[f"pm_{high}_b"] < values[f"pm_{low}_b"]
+
+
+def test_every_loop_has_margin_and_crossover(tmp_path):
+    write_folder(tmp_path, {case: 60 for case in stb_post.CASES})
+    values = stb_post.figures(tmp_path)
+    for case in stb_post.CASES:
+        assert f"pm_{case}" in values and f"fc_{case}_khz" in values
+    assert values["fc_cmint_a_khz"] == pytest.approx(exact_margin(second=1.8e4)[1] / 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "header"])
+@pytest.mark.parametrize("case", ["cmint_a", "cmint_b"])
+def test_damaged_integrator_loop_file_fails(tmp_path, case, damage):
+    write_folder(tmp_path, {case: 60 for case in stb_post.CASES})
+    path = tmp_path / f"stb_{case}.dat"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().split("\n")
+        lines[40] = lines[40].replace(" ", " x", 1)
+        path.write_text("\n".join(lines))
+    else:
+        path.write_text(path.read_text().replace("tvr", "tv", 1))
+    with pytest.raises(stb_post.BadResponse):
+        stb_post.figures(tmp_path)
+
+
+@pytest.mark.parametrize("log", [None, "", "Note: Transient op started\nNo. of Data Rows : 181\n"])
+def test_missing_or_unsettled_operating_point_fails(tmp_path, log):
+    write_folder(tmp_path, {case: 60 for case in stb_post.CASES}, log=log)
+    with pytest.raises(stb_post.BadResponse):
+        stb_post.figures(tmp_path)
+
+
+def test_post_exits_non_zero_on_a_missing_case(tmp_path, monkeypatch):
+    write_folder(tmp_path, {case: 60 for case in stb_post.CASES})
+    (tmp_path / "stb_cmint_b.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as exit_:
+        stb_post.main()
+    assert exit_.value.code not in (0, None)

@@ -56,13 +56,16 @@ def test_two_point_gain_refuses_garbage():
 
 
 def test_log_reading():
-    assert trim_bench.read_vout("x\nvout                =  2.001e-01 from= 5e-4 to= 1e-3\n") == pytest.approx(0.2001)
+    log = "x\nvplus               =  2.001e-01 from= 5e-4 to= 1e-3\nvminus              =  -1.999e-01 from= 1.25e-3 to= 1.75e-3\n"
+    assert trim_bench.read_measure(log, "vplus") == pytest.approx(0.2001)
+    assert trim_bench.read_measure(log, "vminus") == pytest.approx(-0.1999)
 
 
-@pytest.mark.parametrize("log", ["nothing here\n", "vout = 0.2\nvout = 0.3\n", "vout = failed\n"])
+@pytest.mark.parametrize("log", ["nothing here\n", "vplus = 0.2\nvplus = 0.3\n", "vplus = failed\n",
+                                 "vminus = 0.2\n"])
 def test_bad_log_fails(log):
     with pytest.raises(trim_bench.BenchError):
-        trim_bench.read_vout(log)
+        trim_bench.read_measure(log, "vplus")
 
 
 def test_offset_leaves_the_code_unchanged():
