@@ -121,7 +121,7 @@ set wr_vecnames
 
 * Each loop: a voltage and a current injection run, for Middlebrook's combination. The
 * macro's operating point needs more than the default 100 Newton steps.
-option itl1=1000
+option itl1=5000
 * phase b: crossed
 alter eclk gain = 0
 alter eclkb gain = 1

@@ -1,0 +1,108 @@
+# Crossings of the specification's ranges
+
+The sign-off corners pair slow transistors with the cold end and the lowest supply, and fast
+transistors with the hot end and the highest supply. The specification allows 1.08 to 1.32 V
+over 0 to 70 C with any process and passives, so each block's shortest bench with rows also runs
+once at the crossings below. These runs sit outside sign-off: `make crossings` runs them from
+their own configuration, `benches/crossings.toml`, which CI's `signoff run` on `signoff/*.toml`
+never reads.
+
+Every figure on this page is from the schematic (array included), from one `make crossings` run
+on the tree with the array of its reset-to-vicm and trim-bank revision. No row judges them here;
+the limits column repeats the specification's.
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| ss_hot | ss | 1.08 V | 70 C | wcs |
+| ff_low | ff | 1.08 V | 70 C | bcs |
+| ss_cold_bcs | ss | 1.08 V | 0 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 70 C | wcs |
+
+ss_hot and ff_low keep their sign-off corner's passives and change one of temperature or supply;
+ss_cold_bcs and ff_hot_wcs keep their sign-off corner's supply and temperature and swap the
+passives.
+
+## Commands
+
+| Figures | Command |
+|---|---|
+| Four benches at four crossings | `signoff sim benches/crossings.toml stb clocked clocked20 ripple --corner ss_hot,ff_low,ss_cold_bcs,ff_hot_wcs -j 3 --out build/crossings/corners` |
+| Ripple loop at 8 mV of OTA offset | `signoff sim benches/crossings.toml ripple --corner ss_cold --at=skew=-0.16 --out build/crossings/skew` |
+| OTA offset of that skew | `signoff sim benches/crossings.toml ota_skew --corner ss_cold --at=skew=-0.16,0.06 --out build/crossings/ota_skew` |
+
+`make crossings` runs all three and exits non-zero if any run fails; it did, for the one failure
+below.
+
+## Stability (stb)
+
+Phase margins in degrees and crossovers; a and b are the choppers held straight and crossed,
+which read the same to 0.01 degree. cmout is the output common-mode loop, cmint the integrators'
+common-mode loop of the ripple loop, and the common-mode row the lesser of the two.
+
+| Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| pm_dm_a, pm_dm_b | 50 min | 74.9 | 72.0 | no result | 75.3 |
+| fc_dm (kHz) | | 154.5 | 190.9 | no result | 159.9 |
+| pm_cmout_a, pm_cmout_b | | 69.7 | 62.0 | no result | 68.0 |
+| fc_cmout (kHz) | | 171.2 | 223.3 | no result | 188.8 |
+| pm_cmint_a, pm_cmint_b | | 90.3 | 90.2 | no result | 90.1 |
+| fc_cmint (Hz) | | 146 | 762 | no result | 864 |
+| pm_cm_a, pm_cm_b | 50 min | 69.7 | 62.0 | no result | 68.0 |
+
+**Failure at ss_cold_bcs.** The bench gives no figure there. ngspice finds no DC operating point
+for 11 of its 12 AC runs (gmin and source stepping fail, for both the macro and the ripple-loop
+circuit, straight and crossed), falls back to its 10 us transient operating point, and the post
+refuses that run. This is the held-chopper bench's DC problem, not a measured instability: the
+clocked, clocked20 and ripple benches, which start from reset, settle at the same corner. The
+margin at ss_cold_bcs stays unmeasured until the bench finds that operating point.
+
+## Gain, input impedance, supply current (clocked, 10 mV)
+
+| Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| gain | 19.4 to 20.6 | 19.977 | 19.980 | 19.987 | 20.004 |
+| zin_mohm | 2 min | 2.80 | 3.40 | 3.41 | 2.79 |
+| idd_ua | 50 max (tt only) | 41.1 | 41.5 | 40.8 | 42.0 |
+| chop_amp_mv | | 0.068 | 0.039 | 0.055 | 0.072 |
+
+## Gain over the whole input range (clocked20, +-20 mV)
+
+The bench holds +20 mV until 1 ms and then steps to -20 mV. Each output is the mean of ten
+periods (0.5 to 1 ms, 1.5 to 2 ms), and the gain is their difference over 40 mV, so the offset
+cancels. settle_neg_uv is the change of the mean between the two halves of the second window.
+
+| Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| gain | 19.4 to 20.6 | 19.974 | 19.976 | 19.982 | 20.002 |
+| vout_pos_mv | | 399.47 | 399.51 | 399.63 | 400.04 |
+| vout_neg_mv | | -399.48 | -399.51 | -399.64 | -400.05 |
+| settle_neg_uv | | 6.4 | 18.5 | 15.6 | 10.1 |
+
+## Ripple loop (ripple, 2 mV skew of 0.06)
+
+| Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| settle_ms | 1 max | 0.325 | 0.225 | 0.375 | 0.125 |
+| overshoot_pct | 18 max | 9.6 | 14.2 | 16.3 | 8.5 |
+| ripple_pp_mv | 12 max | 1.27 | 0.35 | 0.26 | 0.29 |
+| drift_mv_per_ms | 1 max | 0.017 | 0.001 | 0.008 | 0.006 |
+
+## Ripple loop at its correction range (8 mV of OTA offset, ss_cold)
+
+The ota_skew bench (OTA, CMFB and ripple loop in reset, loop closed at DC) gives 8.13 mV at a
+pair width skew of -0.16 at ss_cold, against -2.05 mV at the ripple bench's 0.06. A positive skew
+gives no more than about 4 mV there: -3.04 mV at 0.1, -3.82 mV at 0.15, -4.03 mV at 0.2,
+-2.71 mV at 0.3 and +0.87 mV at 0.4 (same bench, ss_cold, `--at=skew=...`), so the
+ripple bench's skew is no measure of offset beyond a few mV.
+
+| Figure | Limit | ss_cold, skew -0.16 |
+|---|---|---|
+| settle_ms | 1 max | 0.375 |
+| overshoot_pct | 18 max | 5.5 |
+| ripple_pp_mv | 12 max | 1.36 |
+| drift_mv_per_ms | 1 max | 0.024 |
+| first_amplitude_mv | | 91.5 |
+| last_amplitude_mv | | 0.41 |
+
+Every figure that has a limit meets it at every crossing, except the stability bench at
+ss_cold_bcs, which gives none.
