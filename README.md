@@ -27,18 +27,27 @@ DC current (Gm3) into the first stage's outputs, ahead of CH2.
 
 Every block is a hand-written SPICE subcircuit under `ip/`, on the kit's devices only
 (sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rhigh, rppd). The schematics carry junction areas and
-estimated wire loads (kit `cparasitic`).
+estimated wire loads (kit `cparasitic`), except the array, which is drawn: its wire loads come
+from its extracted layout.
 
 | Block | File | Contents |
 |---|---|---|
 | `ccia` | `ip/ccia.sp` | Top level: the blocks below and the two 30 MOhm bias resistors |
-| `array` | `ip/array.sp` | CH1, Cin, CH3, Cfb with the 5-bit trim, reset switches |
+| `array` | `ip/array.sp`, `layout/array.py` | CH1, Cin, CH3, Cfb0, the two trim banks, trim switches, reset switches; drawn |
 | `ota` | `ip/ota.sp` | Cascoded PMOS-input first stage, CH2, NMOS common-source second stage, Miller capacitors |
 | `cmfb` | `ip/cmfb.sp` | Output common-mode feedback into the OTA's load line |
 | `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop, Gm3 |
 | `bias` | `ip/bias.sp` | Reference diode on the ib pin and its filtered copy pb |
-| `chop` | `ip/chop.sp` | Transmission-gate chopper, sized by its parent |
+| `chop` | `ip/chop.sp` | Transmission-gate chopper of the OTA and the ripple loop, sized by its parent |
 | `rbias` | `ip/rbias.sp` | 30 MOhm of rhigh in six pieces |
+
+Each trim bank is 31 units of 20 fF on one Metal5 plate, behind a 69 fF series capacitor from the
+summing node, so one unit adds an LSB of 2.0 fF (0.50 % of Cfb) and the wiring of the drawn bank
+keeps the bits binary within 0.5 %. The array's layout (`make layout`) is a KLayout script that
+places the kit's PCells: Cin and Cfb0 in a 6 x 7 common-centroid matrix inside a ring of dummies,
+the banks below it, and the choppers with their halves mirrored.
+
+![Array layout](doc/array_layout.png)
 
 ## Ports
 
@@ -49,87 +58,117 @@ estimated wire loads (kit `cparasitic`).
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ib | bias | Reference current, 2 uA drawn out of the pin |
 | vocm | bias | Output common mode, 0.6 V |
-| vicm | bias | Summing-node level, 0.35 V |
+| vicm | bias | Summing-node level, 0.35 V; the reset ties the summing nodes to it |
 | clk, clkb | clock | Complementary 20 kHz; clk high: every chopper straight |
-| rst | input | High at power-up: clears Cin, Cfb, the outputs and the integrators |
-| t4..t0 | input | Trim code, static 0 or vdd; Cfb = Cu (384 + code) |
+| rst | input | High at power-up: clears Cin, Cfb, the outputs and the integrators, and sets the summing nodes to vicm |
+| t4..t0 | input | Trim code, static 0 or vdd; Cfb = LSB (182.4 + code) |
 
 The trim code is chosen once at production test. Measure the gain at code 16, 27 C and 1.2 V, as
 (vout(+10 mV) - vout(-10 mV))/20 mV so that the offset cancels, and give it to
-`model.trim.choose_code` (see `benches/trim.py`).
+`model.trim.choose_code` (see `benches/trim.py`). The typical chip needs code 16 itself, the code
+that is measured, so the prediction error of a step is least where most chips fall; the
+quantisation is +-0.25 % of gain.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one whole
-`signoff run signoff/ccia.toml` at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
-passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). The offset is the mean plus three
-sigma of 20 fixed-seed mismatch samples at tt.
+Every figure below comes from one whole `signoff run signoff/ccia.toml` (`make signoff`,
+7 min 7 s on 8 cores) with the array extracted from its drawn layout and the other blocks from
+their schematics, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and
+ff_hot (ff, 1.32 V, 70 C, passives bcs). The offset is the mean plus or minus three sigma of 20
+fixed-seed mismatch samples at each corner; the trimmed gain runs 5 samples at each corner, the
+code chosen at 27 C on the same draw. The array's own row comes from `signoff run
+signoff/array.toml` (DRC clean, LVS match, extracted).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.96 (19.96-19.97) | ss_cold |
-| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 20.02 (20.01-20.02) | tt |
-| Gain after trim, stretch | 19.94 to 20.06 | 20.02 | tt |
-| Input offset, untrimmed, mean + 3 sigma | +-60 uV | 11.2 uV | tt |
-| Ripple loop settling, 2 mV OTA offset | 1 ms | 0.125 ms | every corner |
-| Reversed ripple over first ripple | 18 % | 15.8 % | ff_hot |
-| Output ripple, 1 to 2 ms | 12 mVpp | 0.55 mVpp | ss_cold |
-| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.002 mV/ms | ss_cold |
-| Input impedance | 2 MOhm | 2.66 MOhm | ss_cold |
-| Phase margin, differential, held straight or crossed | 50 deg | 72.0 deg | ff_hot |
-| Phase margin, common mode, held straight or crossed | 50 deg | 61.9 deg | ff_hot |
+| Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.982 (19.982-19.995) | ss_cold |
+| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.978 (19.978-19.995) | ss_cold |
+| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.963 (19.963-19.997) | ss_cold |
+| Gain after trim, stretch | 19.94 to 20.06 | 19.963 | ss_cold |
+| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -18.6 uV | ff_hot |
+| Ripple loop settling, 2 mV OTA offset | 1 ms | 0.425 ms (0.125-0.425) | ss_cold |
+| Reversed ripple over first ripple | 18 % | 12.5 % | ff_hot |
+| Output ripple, 1 to 2 ms | 12 mVpp | 3.0 mVpp | ss_cold |
+| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.024 mV/ms | ss_cold |
+| Input impedance | 2 MOhm | 2.60 MOhm | ss_cold |
+| Phase margin, differential, held straight or crossed | 50 deg | 71.9 deg | ff_hot |
+| Phase margin, weaker common-mode loop, held straight or crossed | 50 deg | 61.7 deg | ff_hot |
 | Supply current | 50 uA | 41.5 uA | tt |
+| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.97 mV | ff_hot |
+| Trim choice over the model's 2000 draws | 0 misses | 0 | every corner |
+| Array alone, Cin over Cfb at code 16 | 19.4 to 20.6 | 19.958 (19.958-19.963) | ff_hot |
 | Input noise at 100 Hz | 100 nV/rtHz | not built yet | |
 | Model against transistors, gain | 0.3 % | not built yet | |
-| Trim choice over the model's draws | 0 misses | not built yet | |
+
+The common-mode margin is the lesser of the output CMFB loop and the ripple loop's integrator
+loop; the integrator loop has 90 deg at every corner. The trim choice comes from the model on
+block values that its bench simulates at the corner on the extracted array; the same bench with
+20 000 draws finds no miss either (see `doc/notes/trim-unit.md`).
 
 The 2 mV OTA offset of the ripple bench comes from a width skew of 0.06 on the input pair. The
 `ota_skew` bench (OTA, CMFB and ripple loop in reset, loop closed at DC) gives -2.23 mV at tt,
--2.05 mV at ss_cold and -2.50 mV at ff_hot. At tt the square wave at the output is -28 mV in its
-first period and -0.21 mV in its last. With rst never raised (`make reset-off`), the same bench
-settles in 0.88 ms with 23 % reversed ripple; see `doc/notes/reset-off.md`.
+-2.05 mV at ss_cold and -2.50 mV at ff_hot. At ss_cold the loop's fast settling leaves a
+reversed tail of 5.6 mV that decays with a time constant of about 0.4 ms, which sets the
+0.425 ms. With rst never
+raised (`make reset-off`), the ripple bench settles in 0.88 ms with 23 % reversed ripple (first
+cut, schematic); see `doc/notes/reset-off.md`.
 
-One clocked millisecond of the whole circuit at tt took 51 s on one thread (`make sim`, the
-first clocked run, wall time including the kit's model load). The whole sign-off run took 3 min
-14 s on 8 cores.
+The crossings of the specification's ranges that the corners leave out (ss hot, ff at 1.08 V,
+passives against transistors, the ripple loop at 8 mV of OTA offset) are recorded in
+`doc/crossings.md` (`make crossings`, outside CI).
+
+The clocked bench (1 ms of the whole circuit) at tt took 25 s on one thread with the extracted
+array (`make sim`, wall time including the kit's model load).
 
 ## Tools
 
-The project needs ngspice 45 with the OSDI models of IHP SG13G2 0.3.0 under `$PDK_ROOT`, Python
-3 with the packages in `requirements.txt`, GNU make, and the machine's `signoff` command, which is
-the project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
+The project needs ngspice 45 with the OSDI models of IHP SG13G2 0.3.0 under `$PDK_ROOT`, KLayout
+with the kit's PCells, Magic and Netgen (for sign-off's extraction and LVS), Python 3 with the
+packages in `requirements.txt`, GNU make, and the machine's `signoff` command, which is the
+project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make test` | Unit tests, then `signoff run` on every configuration in `signoff/` (the test command) |
+| `make test` | Unit tests, the array's layout, then `signoff run` on every configuration in `signoff/` (the test command) |
+| `make layout` | Draws the array into `build/layout/array.gds` |
+| `make layout-png` | Writes the picture `doc/array_layout.png` from the layout |
 | `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current |
+| `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI |
 | `make reset-off` | The ripple bench with rst never raised, at tt |
 | `signoff sim signoff/ccia.toml BENCH --corner tt` | One bench at one corner while designing |
 
-CI (`.ci/run`) installs what it uses, runs `make test` and prints `signoff/pending`.
+CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took and prints
+`signoff/pending`.
 
 ## Benches
 
 | Bench | Kind | Prints |
 |---|---|---|
-| `clocked` | deck | gain, zin_mohm, idd_ua, idd_held_ua (clocks held), chop_amp_mv (output at 20 kHz) |
+| `clocked` | deck | gain, zin_mohm, idd_ua, idd_held_ua (clocks held), chop_amp_mv (output at 20 kHz), sum_cm_mv (summing nodes' mean minus vicm at 25 us) |
+| `clocked20` | deck | gain from +20 mV then -20 mV in one transient, the two outputs |
 | `offset` | deck | vos_uv, the mean output over ten periods after 0.5 ms divided by 20 |
 | `ripple` | deck and `benches/ripple_post.py` | settle_ms, ripple_pp_mv, drift_mv_per_ms, overshoot_pct |
-| `stb` | deck and `benches/stb_post.py` | pm_dm_a, pm_dm_b, pm_cm_a, pm_cm_b and the crossover frequencies |
-| `trim` | command `benches/trim.py` | gain_production, code, gain |
+| `stb` | deck and `benches/stb_post.py` | pm_dm_a/b, pm_cmout_a/b, pm_cmint_a/b, pm_cm_a/b (the lesser common-mode loop) and the crossovers |
+| `trim` | command `benches/trim.py` | gain_production, code, gain (one transient from +10 to -10 mV at each step) |
+| `model` | command `benches/model.py` | the array's and OTA's block values at the corner, trim_misses over 2000 draws |
+| `array_ratio` | deck, in `signoff/array.toml` | ratio, Cin over Cfb at code 16 through the held choppers |
 | `ota_skew` | deck | vos_mv of the OTA at the ripple bench's skew |
 | `ripple_noreset` | deck and `benches/ripple_post.py` | the ripple figures with rst never raised |
 
-Every bench feeds the macro from a 1 kOhm bridge on its own supply, drives the clocks through
-1 kOhm with 10 ns edges (first edge at 25 us), holds rst high through the operating point and
-releases it at 5 us, and loads each output with 5 pF. The stb bench holds the choppers, breaks
-the loop at the OTA outputs with Middlebrook's double injection and reads each margin at the last
-downward 0 dB crossing.
+Every bench of the macro feeds it from a 1 kOhm bridge on its own supply, drives the clocks
+through 1 kOhm with 10 ns edges (first edge at 25 us), holds rst high through the operating point
+and releases it at 5 us, and loads each output with 5 pF. The stb bench holds the choppers, breaks
+the loop at the OTA outputs with Middlebrook's double injection, breaks the integrators'
+common-mode loop on a copy of the ripple loop's blocks, and reads each margin at the last downward
+0 dB crossing.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the noise and model benches with the Python
-model and the production trim's check over its draws, the drawn array, and the planted faults.
-The design review of the plan and what covers each finding are in `doc/design_review.rst`; design
-failures met on the way are in `doc/notes/`.
+`signoff/pending` lists what is not met or not built: the noise bench and the model's gain against
+the transistors, which come with the rest of the Python model, and the two planted circuit faults.
+The layout's planted fault (one Cin unit's bottom plate wired to the other side) is in
+`signoff/array.toml` and is caught by LVS. At the crossing of slow transistors with fast passives
+at 1.08 V and 0 C the stb bench finds no DC operating point with the choppers held, so that
+margin is not measured (`doc/crossings.md`). The design review and what covers each finding are in
+`doc/design_review.rst`; design failures met on the way are in `doc/notes/`.

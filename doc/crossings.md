@@ -7,9 +7,9 @@ once at the crossings below. These runs sit outside sign-off: `make crossings` r
 their own configuration, `benches/crossings.toml`, which CI's `signoff run` on `signoff/*.toml`
 never reads.
 
-Every figure on this page is from the schematic (array included), from one `make crossings` run
-on the tree with the array of its reset-to-vicm and trim-bank revision. No row judges them here;
-the limits column repeats the specification's.
+Every figure on this page comes from one `make crossings` run (4 min 41 s on 3 cores), with the
+array extracted from its drawn layout (attenuated trim banks, reset to vicm) and the other blocks
+from their schematics. No row judges them here; the limits column repeats the specification's.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -41,18 +41,19 @@ common-mode loop of the ripple loop, and the common-mode row the lesser of the t
 
 | Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| pm_dm_a, pm_dm_b | 50 min | 74.9 | 72.0 | no result | 75.3 |
-| fc_dm (kHz) | | 154.5 | 190.9 | no result | 159.9 |
-| pm_cmout_a, pm_cmout_b | | 69.7 | 62.0 | no result | 68.0 |
-| fc_cmout (kHz) | | 171.2 | 223.3 | no result | 188.8 |
+| pm_dm_a, pm_dm_b | 50 min | 74.8 | 72.0 | no result | 75.2 |
+| fc_dm (kHz) | | 151.1 | 186.1 | no result | 156.4 |
+| pm_cmout_a, pm_cmout_b | | 69.6 | 61.8 | no result | 67.9 |
+| fc_cmout (kHz) | | 171.1 | 223.2 | no result | 188.7 |
 | pm_cmint_a, pm_cmint_b | | 90.3 | 90.2 | no result | 90.1 |
 | fc_cmint (Hz) | | 146 | 762 | no result | 864 |
-| pm_cm_a, pm_cm_b | 50 min | 69.7 | 62.0 | no result | 68.0 |
+| pm_cm_a, pm_cm_b | 50 min | 69.6 | 61.8 | no result | 67.9 |
 
 **Failure at ss_cold_bcs.** The bench gives no figure there. ngspice finds no DC operating point
-for 11 of its 12 AC runs (gmin and source stepping fail, for both the macro and the ripple-loop
-circuit, straight and crossed), falls back to its 10 us transient operating point, and the post
-refuses that run. This is the held-chopper bench's DC problem, not a measured instability: the
+for 7 of its 12 AC runs with the extracted array (11 of 12 with the schematic array in an earlier
+run): gmin and source stepping fail, it falls back to its 10 us transient operating point, and
+the post refuses the run. More Newton steps, more gmin and source steps, and a reset before each
+AC run did not help. This is the held-chopper bench's DC problem, not a measured instability: the
 clocked, clocked20 and ripple benches, which start from reset, settle at the same corner. The
 margin at ss_cold_bcs stays unmeasured until the bench finds that operating point.
 
@@ -60,10 +61,11 @@ margin at ss_cold_bcs stays unmeasured until the bench finds that operating poin
 
 | Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| gain | 19.4 to 20.6 | 19.977 | 19.980 | 19.987 | 20.004 |
-| zin_mohm | 2 min | 2.80 | 3.40 | 3.41 | 2.79 |
+| gain | 19.4 to 20.6 | 19.970 | 19.972 | 19.980 | 19.996 |
+| zin_mohm | 2 min | 2.61 | 3.13 | 3.12 | 2.59 |
 | idd_ua | 50 max (tt only) | 41.1 | 41.5 | 40.8 | 42.0 |
-| chop_amp_mv | | 0.068 | 0.039 | 0.055 | 0.072 |
+| chop_amp_mv | | 0.094 | 0.049 | 0.071 | 0.095 |
+| sum_cm_mv | 5 max (own row) | 0.05 | 0.84 | 0.06 | 0.84 |
 
 ## Gain over the whole input range (clocked20, +-20 mV)
 
@@ -73,19 +75,19 @@ cancels. settle_neg_uv is the change of the mean between the two halves of the s
 
 | Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| gain | 19.4 to 20.6 | 19.974 | 19.976 | 19.982 | 20.002 |
-| vout_pos_mv | | 399.47 | 399.51 | 399.63 | 400.04 |
-| vout_neg_mv | | -399.48 | -399.51 | -399.64 | -400.05 |
-| settle_neg_uv | | 6.4 | 18.5 | 15.6 | 10.1 |
+| gain | 19.4 to 20.6 | 19.968 | 19.969 | 19.975 | 19.996 |
+| vout_pos_mv | | 399.34 | 399.36 | 399.49 | 399.89 |
+| vout_neg_mv | | -399.38 | -399.39 | -399.52 | -399.95 |
+| settle_neg_uv | | 6.0 | 16.3 | 14.2 | 9.4 |
 
 ## Ripple loop (ripple, 2 mV skew of 0.06)
 
 | Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
 | settle_ms | 1 max | 0.325 | 0.225 | 0.375 | 0.125 |
-| overshoot_pct | 18 max | 9.6 | 14.2 | 16.3 | 8.5 |
-| ripple_pp_mv | 12 max | 1.27 | 0.35 | 0.26 | 0.29 |
-| drift_mv_per_ms | 1 max | 0.017 | 0.001 | 0.008 | 0.006 |
+| overshoot_pct | 18 max | 9.4 | 14.2 | 16.1 | 8.7 |
+| ripple_pp_mv | 12 max | 1.98 | 1.17 | 1.42 | 1.14 |
+| drift_mv_per_ms | 1 max | 0.017 | 0.002 | 0.009 | 0.007 |
 
 ## Ripple loop at its correction range (8 mV of OTA offset, ss_cold)
 
@@ -98,11 +100,11 @@ ripple bench's skew is no measure of offset beyond a few mV.
 | Figure | Limit | ss_cold, skew -0.16 |
 |---|---|---|
 | settle_ms | 1 max | 0.375 |
-| overshoot_pct | 18 max | 5.5 |
-| ripple_pp_mv | 12 max | 1.36 |
-| drift_mv_per_ms | 1 max | 0.024 |
-| first_amplitude_mv | | 91.5 |
-| last_amplitude_mv | | 0.41 |
+| overshoot_pct | 18 max | 5.2 |
+| ripple_pp_mv | 12 max | 2.05 |
+| drift_mv_per_ms | 1 max | 0.022 |
+| first_amplitude_mv | | 88.8 |
+| last_amplitude_mv | | 0.40 |
 
 Every figure that has a limit meets it at every crossing, except the stability bench at
 ss_cold_bcs, which gives none.

@@ -15,3 +15,10 @@ through the 30 MOhm bias resistors.
 crossovers), 100 GOhm across each Cfb, and a 10 pS shunt on every node (`.option rshunt=1e11`)
 in the stb deck alone. Newton then converges at tt, ss_cold and ff_hot with no fallback, and the
 margins read 72-78 deg (differential) and 62-72 deg (common mode).
+
+**Later.** The integrators' common-mode loop needs a circuit of its own. A 10 pS shunt at each
+device node around their summing nodes draws more than the gate leakage and rails that loop, so
+the stb bench measures it on a copy of the ripple loop's blocks on the kit's 0.1 pS shunt, and
+`stb_post.py` refuses any run whose operating point came from ngspice's transient fallback. At
+the crossing of ss transistors with bcs passives (1.08 V, 0 C) Newton, gmin and source stepping
+still fail for most of the bench's AC runs, so that margin is open (`doc/crossings.md`).
