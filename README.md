@@ -79,26 +79,26 @@ fixed-seed mismatch samples at each corner; the trimmed gain runs 5 samples at e
 code chosen at 27 C on the same draw. The array's own row comes from `signoff run
 signoff/array.toml` (DRC clean, LVS match, extracted).
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.982 (19.982-19.995) | ss_cold |
-| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.978 (19.978-19.995) | ss_cold |
-| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.963 (19.963-19.997) | ss_cold |
-| Gain after trim, stretch | 19.94 to 20.06 | 19.963 | ss_cold |
-| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -18.6 uV | ff_hot |
-| Ripple loop settling, 2 mV OTA offset | 1 ms | 0.425 ms (0.125-0.425) | ss_cold |
-| Reversed ripple over first ripple | 18 % | 12.5 % | ff_hot |
-| Output ripple, 1 to 2 ms | 12 mVpp | 3.0 mVpp | ss_cold |
-| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.024 mV/ms | ss_cold |
-| Input impedance | 2 MOhm | 2.60 MOhm | ss_cold |
-| Phase margin, differential, held straight or crossed | 50 deg | 71.9 deg | ff_hot |
-| Phase margin, weaker common-mode loop, held straight or crossed | 50 deg | 61.7 deg | ff_hot |
-| Supply current | 50 uA | 41.5 uA | tt |
-| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.97 mV | ff_hot |
-| Trim choice over the model's 2000 draws | 0 misses | 0 | every corner |
-| Array alone, Cin over Cfb at code 16 | 19.4 to 20.6 | 19.958 (19.958-19.963) | ff_hot |
-| Input noise at 100 Hz | 100 nV/rtHz | not built yet | |
-| Model against transistors, gain | 0.3 % | not built yet | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.982 (19.982-19.995) | ss_cold | transistors, extracted array |
+| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.978 (19.978-19.995) | ss_cold | transistors, extracted array |
+| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.963 (19.963-19.997) | ss_cold | transistors, extracted array |
+| Gain after trim, stretch | 19.94 to 20.06 | 19.963 | ss_cold | transistors, extracted array |
+| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -18.6 uV | ff_hot | transistors, extracted array |
+| Ripple loop settling, 2 mV OTA offset | 1 ms | 0.425 ms (0.125-0.425) | ss_cold | transistors, extracted array |
+| Reversed ripple over first ripple | 18 % | 12.5 % | ff_hot | transistors, extracted array |
+| Output ripple, 1 to 2 ms | 12 mVpp | 3.0 mVpp | ss_cold | transistors, extracted array |
+| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.024 mV/ms | ss_cold | transistors, extracted array |
+| Input impedance | 2 MOhm | 2.60 MOhm | ss_cold | transistors, extracted array |
+| Phase margin, differential, held straight or crossed | 50 deg | 71.9 deg | ff_hot | transistors, extracted array |
+| Phase margin, weaker common-mode loop, held straight or crossed | 50 deg | 61.7 deg | ff_hot | transistors, extracted array |
+| Supply current | 50 uA | 41.5 uA | tt | transistors, extracted array |
+| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.97 mV | ff_hot | transistors, extracted array |
+| Trim choice over the model's 2000 draws | 0 misses | 0 | every corner | model, block values from the extracted array |
+| Array alone, Cin over Cfb at code 16 | 19.4 to 20.6 | 19.958 (19.958-19.963) | ff_hot | extracted layout (`signoff run signoff/array.toml`) |
+| Input noise at 100 Hz | 100 nV/rtHz | not built yet | |  |
+| Model against transistors, gain | 0.3 % | not built yet | |  |
 
 The common-mode margin is the lesser of the output CMFB loop and the ripple loop's integrator
 loop; the integrator loop has 90 deg at every corner. The trim choice comes from the model on
