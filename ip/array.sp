@@ -83,8 +83,8 @@ xswitch_n4 trim_n4 fn t4 t4b vdd vss array_trim_switch
 * trim banks
 * Each bank is 31 units of 20 fF on one Metal5 plate behind a series capacitor, which scales
 * them down to the LSB. The part of the wiring that every bit carries whatever its size, about
-* 0.1 fF, is then 0.5 % of a unit, so the bits stay binary. The shared plate carries no device: a plate between MIMs leaks nothing, and a
-* charge left on it shifts only its DC level.
+* 0.1 fF, is then 0.5 % of a unit, so the bits stay binary. The shared plate carries no device:
+* a plate between MIMs leaks nothing, and a charge left on it shifts only its DC level.
 xseries_p sp bank_p cap_cmim w=6.75u l=6.75u ; 69 fF over the 620 fF of units: LSB 2.0 fF, 0.50 % of Cfb
 xseries_n sn bank_n cap_cmim w=6.75u l=6.75u
 * trim bit 0, p side
