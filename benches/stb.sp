@@ -71,7 +71,8 @@ rdcfn xarray.fn sn 100g
 rdcip xrrl.intp xrrl.sump 1g
 rdcin xrrl.intn xrrl.sumn 1g
 
-* the ripple loop's blocks, wired as in rrl, on their own supply and bias
+* the ripple loop's blocks, wired as in rrl, on their own supply and bias; a change to the
+* wiring of ip/rrl.sp must be made here too
 erdd rvdd 0 supply 0 0
 girib rib 0 rvdd 0 {2u/vdd}
 ervicm rvicm 0 rvdd 0 {0.35/vdd}

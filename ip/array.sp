@@ -167,7 +167,7 @@ xreset_sp_n sp rst vicm vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68
 xreset_sp_p sp rstb vicm vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; opposite charge to the NMOS
 xreset_sn_n sn rst vicm vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xreset_sn_p sn rstb vicm vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreset_s_n sp rst sn vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears the differential charge that the two ties to vicm leave
+xreset_s_n sp rst sn vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds sp = sn in reset, whatever the two ties' on-resistances
 xreset_s_p sp rstb sn vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xreset_out_n outp rst outn vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 5.7 kOhm at 0.6 V tt, holds the OTA output
 xreset_out_p outp rstb outn vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -179,6 +179,8 @@ xpass_n plate on feedback vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1
 xpass_p plate onb feedback vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xground plate onb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends array_trim_switch
+
+* The array keeps its own fixed-size chopper cells, so that its schematic stands alone for LVS.
 
 * input chopper cell, clk high: a-ya, b-yb
 * The signal passes the NMOS halves at ss_cold: 1.9 kOhm at 0.54 V, where the PMOS barely conducts.
@@ -215,6 +217,6 @@ xnb out b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * inverter
 .subckt array_inverter in out vdd vss
-xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static loads only: trim switch and reset gates
 xp out in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends array_inverter
