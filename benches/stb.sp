@@ -116,6 +116,12 @@ gdcn 0 sumn intp intn -0.5n
 rintp intp sump 100g
 rintn intn sumn 100g
 
+* Newton's starting point: the macro's and the copy's nodes at their design levels. Without
+* it the operating point fails at ss with bcs passives, 1.08 V and 0 C.
+.nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(sp)=0.35 v(sn)=0.35 v(d1p)=0.475 v(d1n)=0.475
++ v(xrrl.intp)=0.36 v(xrrl.intn)=0.36 v(xrrl.sump)=0.35 v(xrrl.sumn)=0.35
++ v(intp)=0.36 v(intn)=0.36 v(sump)=0.35 v(sumn)=0.35 v(intdrive)=0.63 v(intcontrol)=0.63
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -148,6 +154,40 @@ let tii = imag(ti)
 alter iinjc acmag = 0
 wrdata stb_cmint_b.dat tvr tvi tir tii
 
+* start each circuit and phase from the nodesets, not from the last one's solution
+reset
+* phase a: straight
+alter eclk gain = 1
+alter eclkb gain = 0
+alter erclk gain = 1
+alter erclkb gain = 0
+* the ripple loop's blocks alone, on the kit's 0.1 pS: a 10 pS shunt at each device node around
+* the summing nodes would draw more than their gate leakage and rail the integrators
+alter evdd gain = 0
+alter erdd gain = 1
+option rshunt=1e13
+* integrators' common-mode loop
+alter vbrkc acmag = 1
+ac dec 20 0.1 100meg
+let tv = -v(intdrive) / v(intcontrol)
+alter vbrkc acmag = 0
+alter iinjc acmag = 1
+ac dec 20 0.1 100meg
+let ti = (1 + i(vbrkc)) / (-i(vbrkc))
+let tvr = real(ac3.tv)
+let tvi = imag(ac3.tv)
+let tir = real(ti)
+let tii = imag(ti)
+alter iinjc acmag = 0
+wrdata stb_cmint_a.dat tvr tvi tir tii
+
+* start each circuit and phase from the nodesets, not from the last one's solution
+reset
+* phase a: straight
+alter eclk gain = 1
+alter eclkb gain = 0
+alter erclk gain = 1
+alter erclkb gain = 0
 * the macro alone, on a 10 pS shunt at every node: Newton finds its operating point only so
 alter evdd gain = 1
 alter erdd gain = 0
@@ -163,51 +203,8 @@ alter iinjp acmag = 0.5
 alter iinjn acmag = -0.5
 ac dec 20 0.1 100meg
 let ti = ((0.5 + i(vbrkp)) - (-0.5 + i(vbrkn))) / (i(vbrkn) - i(vbrkp))
-let tvr = real(ac3.tv)
-let tvi = imag(ac3.tv)
-let tir = real(ti)
-let tii = imag(ti)
-wrdata stb_dm_b.dat tvr tvi tir tii
-
-* output common-mode loop
-alter iinjp acmag = 0
-alter iinjn acmag = 0
-alter vbrkp acmag = 0.5
-alter vbrkn acmag = 0.5
-ac dec 20 0.1 100meg
-let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
-alter vbrkp acmag = 0
-alter vbrkn acmag = 0
-alter iinjp acmag = 0.5
-alter iinjn acmag = 0.5
-ac dec 20 0.1 100meg
-let ti = ((0.5 + i(vbrkp)) + (0.5 + i(vbrkn))) / (-i(vbrkp) - i(vbrkn))
 let tvr = real(ac5.tv)
 let tvi = imag(ac5.tv)
-let tir = real(ti)
-let tii = imag(ti)
-alter iinjp acmag = 0
-alter iinjn acmag = 0
-wrdata stb_cmout_b.dat tvr tvi tir tii
-
-* phase a: straight
-alter eclk gain = 1
-alter eclkb gain = 0
-alter erclk gain = 1
-alter erclkb gain = 0
-* differential loop at the OTA outputs
-alter vbrkp acmag = 0.5
-alter vbrkn acmag = -0.5
-ac dec 20 0.1 100meg
-let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
-alter vbrkp acmag = 0
-alter vbrkn acmag = 0
-alter iinjp acmag = 0.5
-alter iinjn acmag = -0.5
-ac dec 20 0.1 100meg
-let ti = ((0.5 + i(vbrkp)) - (-0.5 + i(vbrkn))) / (i(vbrkn) - i(vbrkp))
-let tvr = real(ac7.tv)
-let tvi = imag(ac7.tv)
 let tir = real(ti)
 let tii = imag(ti)
 wrdata stb_dm_a.dat tvr tvi tir tii
@@ -225,32 +222,62 @@ alter iinjp acmag = 0.5
 alter iinjn acmag = 0.5
 ac dec 20 0.1 100meg
 let ti = ((0.5 + i(vbrkp)) + (0.5 + i(vbrkn))) / (-i(vbrkp) - i(vbrkn))
-let tvr = real(ac9.tv)
-let tvi = imag(ac9.tv)
+let tvr = real(ac7.tv)
+let tvi = imag(ac7.tv)
 let tir = real(ti)
 let tii = imag(ti)
 alter iinjp acmag = 0
 alter iinjn acmag = 0
 wrdata stb_cmout_a.dat tvr tvi tir tii
 
-* the ripple loop's blocks alone, on the kit's 0.1 pS: a 10 pS shunt at each device node around
-* the summing nodes would draw more than their gate leakage and rail the integrators
-alter evdd gain = 0
-alter erdd gain = 1
-option rshunt=1e13
-* integrators' common-mode loop
-alter vbrkc acmag = 1
+* start each circuit and phase from the nodesets, not from the last one's solution
+reset
+* phase b: crossed
+alter eclk gain = 0
+alter eclkb gain = 1
+alter erclk gain = 0
+alter erclkb gain = 1
+* the macro alone, on a 10 pS shunt at every node: Newton finds its operating point only so
+alter evdd gain = 1
+alter erdd gain = 0
+option rshunt=1e11
+* differential loop at the OTA outputs
+alter vbrkp acmag = 0.5
+alter vbrkn acmag = -0.5
 ac dec 20 0.1 100meg
-let tv = -v(intdrive) / v(intcontrol)
-alter vbrkc acmag = 0
-alter iinjc acmag = 1
+let tv = -(v(oap) - v(oan)) / (v(outp) - v(outn))
+alter vbrkp acmag = 0
+alter vbrkn acmag = 0
+alter iinjp acmag = 0.5
+alter iinjn acmag = -0.5
 ac dec 20 0.1 100meg
-let ti = (1 + i(vbrkc)) / (-i(vbrkc))
+let ti = ((0.5 + i(vbrkp)) - (-0.5 + i(vbrkn))) / (i(vbrkn) - i(vbrkp))
+let tvr = real(ac9.tv)
+let tvi = imag(ac9.tv)
+let tir = real(ti)
+let tii = imag(ti)
+wrdata stb_dm_b.dat tvr tvi tir tii
+
+* output common-mode loop
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+alter vbrkp acmag = 0.5
+alter vbrkn acmag = 0.5
+ac dec 20 0.1 100meg
+let tv = -(v(oap) + v(oan)) / (v(outp) + v(outn))
+alter vbrkp acmag = 0
+alter vbrkn acmag = 0
+alter iinjp acmag = 0.5
+alter iinjn acmag = 0.5
+ac dec 20 0.1 100meg
+let ti = ((0.5 + i(vbrkp)) + (0.5 + i(vbrkn))) / (-i(vbrkp) - i(vbrkn))
 let tvr = real(ac11.tv)
 let tvi = imag(ac11.tv)
 let tir = real(ti)
 let tii = imag(ti)
-alter iinjc acmag = 0
-wrdata stb_cmint_a.dat tvr tvi tir tii
+alter iinjp acmag = 0
+alter iinjn acmag = 0
+wrdata stb_cmout_b.dat tvr tvi tir tii
+
 .endc
 .end

@@ -53,7 +53,7 @@ def simulate(folder, name, text):
     """Run one deck and return its mean differential outputs at +VID and -VID."""
     path = folder / f"{name}.sp"
     path.write_text(text)
-    print(f"trim: running {name}", file=sys.stderr, flush=True)
+    print(f"{Path(sys.argv[0]).stem}: running {name}", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)

@@ -116,6 +116,9 @@ def run_deck(folder, name, text):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation interrupted", log):
         raise BlockError(f"{name}: ngspice failed (exit {done.returncode}); see {name}.log")
+    # a failed operating point that ngspice replaced by a transient one is no operating point
+    if re.search(r"(?i)transient op", log):
+        raise BlockError(f"{name}: the operating point fell back to a transient one; see {name}.log")
     return log
 
 

@@ -27,3 +27,11 @@ def at_codes(base, per_bit, codes=CODES):
 def gain(cin, cfb, ct, a0):
     """G = (Cin / Cfb) / (1 + (C_T / Cfb) / A0)."""
     return (cin / cfb) / (1 + (ct / cfb) / a0)
+
+
+def error_pct(model_gain, transistor_gain):
+    """Size of the model's gain error against the transistors, in percent."""
+    for value in (model_gain, transistor_gain):
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"gain {value!r} is not a positive number")
+    return 100 * abs(model_gain - transistor_gain) / transistor_gain

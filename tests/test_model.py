@@ -7,7 +7,7 @@ import pytest
 from model import params
 from model.blocks import Blocks
 from model.choice import best_codes, chip_gains, chosen_codes, misses
-from model.gain import at_codes, code_bits, gain
+from model.gain import at_codes, code_bits, error_pct, gain
 from model.mismatch import SEED, draw, mim_sigma, nominal
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +29,18 @@ def test_gain_equation():
     assert gain(8e-12, 0.4e-12, 10e-12, 1e4) == pytest.approx(20 / (1 + 25 / 1e4))
     assert gain(8e-12, 0.4e-12, 10e-12, 1e12) == pytest.approx(20)
     assert gain(8e-12, 0.4e-12, 20e-12, 1e4) < gain(8e-12, 0.4e-12, 10e-12, 1e4)
+
+
+def test_gain_error_known_answer():
+    assert error_pct(20.06, 20.0) == pytest.approx(0.3)
+    assert error_pct(19.94, 20.0) == pytest.approx(0.3)
+    assert error_pct(20.0, 19.94) == pytest.approx(100 * 0.06 / 19.94)
+
+
+@pytest.mark.parametrize("model_gain, transistor_gain", [(float("nan"), 20.0), (20.0, 0.0), (20.0, -20.0), (float("inf"), 20.0)])
+def test_gain_error_refuses_bad_readings(model_gain, transistor_gain):
+    with pytest.raises(ValueError):
+        error_pct(model_gain, transistor_gain)
 
 
 def test_code_bits_in_order():

@@ -53,6 +53,7 @@ def fake_run(returncode, output):
     (1, ARRAY_LOG),
     (0, "Error: RHS invalid\n" + ARRAY_LOG),
     (0, "Simulation interrupted due to error!\n"),
+    (0, "Note: Transient op started\nNote: Transient op finished successfully\n" + ARRAY_LOG),
 ])
 def test_failed_run_fails(tmp_path, monkeypatch, returncode, output):
     monkeypatch.setattr(blocks.subprocess, "run", fake_run(returncode, output))

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Datasheet plots and results table"""
+
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BEGIN = "<!-- results table: written by doc/plots.py (make plots); do not edit by hand -->"
+END = "<!-- end of results table -->"
+
+# where each row's figure comes from
+SOURCES = {
+    "noise": "model: .noise of the blocks at 20 kHz and its odd harmonics, folded",
+    "model_gain": "model against transistors",
+    "trim_choice": "model, 2000 draws",
+}
+TRANSISTORS = "transistors: schematic, array extracted"
+
+
+class ResultsError(Exception):
+    pass
+
+
+def say(text):
+    print(f"plots: {text}", file=sys.stderr, flush=True)
+
+
+# reading a run
+
+def read_values(path):
+    """Row figures of a signoff run: {row: [(corner, value, unit)]}, in the file's order."""
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing: run make signoff first")
+    rows = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path}: not a values table (columns {reader.fieldnames})")
+        for line in reader:
+            corner = re.split(r"[ ,]", line["where"].strip(), maxsplit=1)[0]
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise ResultsError(f"{path}: row {line['row']} at {line['where']} reads {line['value']!r}") from None
+            if not math.isfinite(value):
+                raise ResultsError(f"{path}: row {line['row']} at {line['where']} is {line['value']}")
+            rows.setdefault(line["row"], []).append((corner, value, line["unit"]))
+    if not rows:
+        raise ResultsError(f"{path} holds no figures")
+    return rows
+
+
+def read_printed(path):
+    """'name = number' lines of a bench's log."""
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    values = {}
+    for name, text in re.findall(r"(?m)^(\w+) = (\S+)\s*$", path.read_text()):
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise ResultsError(f"{path}: {name} reads {text!r}") from None
+    if not values:
+        raise ResultsError(f"{path} prints no figures")
+    return values
+
+
+def read_columns(path):
+    """A CSV of numbers with a header line: {column: array}."""
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if not header:
+            raise ResultsError(f"{path} is empty")
+        try:
+            data = np.array([[float(word) for word in line] for line in reader if line], dtype=float)
+        except ValueError as error:
+            raise ResultsError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or len(data) == 0:
+        raise ResultsError(f"{path}: {data.shape} does not fit {len(header)} columns")
+    if not np.all(np.isfinite(data)):
+        raise ResultsError(f"{path}: a value is not finite")
+    return {name.strip(): data[:, index] for index, name in enumerate(header)}
+
+
+# results table
+
+def worst(values, low=None, high=None):
+    """The value nearest its limit: least for a lower limit, greatest for an upper one,
+    least margin to either end for a band."""
+    values = list(values)
+    if not values:
+        raise ResultsError("no values to judge")
+    if low is not None and high is not None:
+        return min(values, key=lambda value: min(value - low, high - value))
+    if high is not None:
+        return max(values)
+    if low is not None:
+        return min(values)
+    raise ResultsError("a row with no limit")
+
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        if spec["min"] == -spec["max"]:
+            return f"+-{spec['max']:g}{unit}"
+        return f"{spec['min']:g} to {spec['max']:g}{unit}"
+    if "max" in spec:
+        return f"at most {spec['max']:g}{unit}"
+    return f"at least {spec['min']:g}{unit}"
+
+
+def number(value):
+    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+
+
+def corner_text(values):
+    if len(values) == 1:
+        return number(values[0])
+    return f"{number(min(values))} to {number(max(values))}"
+
+
+def table(limits, rows, own_specs=()):
+    """Markdown table: each row's figures at the three corners and its worst."""
+    lines = ["| Row | Limit | tt | ss_cold | ff_hot | Worst | Source |",
+             "|---|---|---|---|---|---|---|"]
+    for spec in [*limits, *own_specs]:
+        name = spec["name"]
+        if name not in rows:
+            lines.append(f"| {spec['about']} | {limit_text(spec)} | not measured | | | | |")
+            continue
+        by_corner = {corner: [value for where, value, _ in rows[name] if where == corner] for corner in CORNERS}
+        cells = [corner_text(by_corner[corner]) if by_corner[corner] else "" for corner in CORNERS]
+        every = [value for values in by_corner.values() for value in values]
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        source = SOURCES.get(name, TRANSISTORS)
+        lines.append(f"| {spec['about']}{stretch} | {limit_text(spec)} | {' | '.join(cells)} | "
+                     f"{number(worst(every, spec.get('min'), spec.get('max')))} | {source} |")
+    return "\n".join(lines)
+
+
+def replace_between_markers(text, block):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ResultsError("the datasheet needs exactly one pair of results-table markers")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{block}\n{END}{tail}"
+
+
+# plots
+
+def figure(width=6.0, height=3.6):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axis = plt.subplots(figsize=(width, height), dpi=100)
+    axis.grid(True, alpha=0.3)
+    return plt, fig, axis
+
+
+def save(plt, fig, path, run_name):
+    fig.text(0.99, 0.01, run_name, ha="right", va="bottom", fontsize=6, color="0.4")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    say(f"wrote {path.relative_to(ROOT)}")
+
+
+def plot_gain_codes(run, out, run_name):
+    plt, fig, axis = figure()
+    for corner in CORNERS:
+        columns = read_columns(run / "spec" / "model" / corner / "gain_codes.csv")
+        axis.plot(columns["code"], columns["gain"], marker=".", label=corner)
+    axis.axhline(20, color="k", lw=0.8)
+    axis.axhspan(19.94, 20.06, color="g", alpha=0.1, label="+-0.3 %")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("gain")
+    axis.set_title("Gain against trim code, typical chip (model)")
+    axis.legend(fontsize=8)
+    save(plt, fig, out / "gain_code.png", run_name)
+
+
+def plot_trimmed(run, out, run_name):
+    plt, fig, axis = figure()
+    columns = read_columns(run / "spec" / "model" / "tt" / "draws.csv")
+    bins = np.linspace(19.5, 20.5, 101)
+    axis.hist(columns["gain_untrimmed"], bins=bins, alpha=0.6, label="code 16, untrimmed")
+    axis.hist(columns["gain_trimmed"], bins=bins, alpha=0.6, label="code chosen at 27 C")
+    axis.set_xlabel("gain at tt")
+    axis.set_ylabel(f"draws of {len(columns['draw'])}")
+    axis.set_title("Gain over the model's mismatch draws, before and after trim")
+    axis.legend(fontsize=8)
+    save(plt, fig, out / "trimmed_gain.png", run_name)
+
+
+def plot_ripple(run, out, run_name):
+    import ripple_post
+    plt, fig, axis = figure()
+    folder = run / "spec" / "ripple" / "tt"
+    time, vout, clock = ripple_post.read_waveform(folder / "ripple.dat")
+    rows = ripple_post.periods(time, vout, clock, 0.6)
+    axis.plot(rows[:, 0] * 1e3, rows[:, 3] * 1e3, ".", ms=3, label="transistors (ripple bench)")
+    model = read_columns(run / "spec" / "model" / "tt" / "ripple_model.csv")
+    axis.plot(model["time_ms"], model["amplitude_mv"], lw=1.2, label="model")
+    axis.set_xlabel("time from the reset (ms)")
+    axis.set_ylabel("output square wave (mV, signed)")
+    axis.set_title("Ripple loop settling from reset, 2 mV OTA offset, tt")
+    axis.legend(fontsize=8)
+    save(plt, fig, out / "ripple_settling.png", run_name)
+
+
+def plot_noise(run, out, run_name):
+    plt, fig, axis = figure()
+    columns = read_columns(run / "spec" / "noise" / "tt" / "noise_spectrum.csv")
+    frequency = columns.pop("frequency_hz")
+    for name, density in columns.items():
+        axis.loglog(frequency, density * 1e9, label=name.replace("_v_rthz", ""))
+    folded = read_printed(run / "spec" / "noise" / "tt" / "command.log")["vn_nv"]
+    axis.axhline(folded, color="k", ls="--", lw=0.8, label=f"folded at 100 Hz: {folded:.1f} nV")
+    axis.axvline(20e3, color="0.5", lw=0.6)
+    axis.set_xlabel("frequency (Hz), choppers held")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_title("Input-referred noise by part, tt (.noise estimate)")
+    axis.legend(fontsize=7)
+    save(plt, fig, out / "noise.png", run_name)
+
+
+def run_name(run):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise ResultsError("git rev-parse failed")
+    return f"signoff run signoff/ccia.toml ({run.relative_to(ROOT)}), commit {commit.stdout.strip()}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet plots and results table from a signoff run")
+    parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "ccia"),
+                        help="folder of a whole signoff run of signoff/ccia.toml")
+    parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
+    arguments = parser.parse_args()
+    run = Path(arguments.run).resolve()
+    out = ROOT / "doc"
+    try:
+        name = run_name(run)
+        say(f"reading {run}")
+        config = tomllib.loads((ROOT / "signoff" / "ccia.limits.toml").read_text())
+        own = tomllib.loads((ROOT / "signoff" / "ccia.toml").read_text()).get("spec", [])
+        block = f"Made from `{name}`.\n\n" + table(config["spec"], read_values(run / "spec" / "values.csv"), own)
+        datasheet = Path(arguments.datasheet)
+        datasheet.write_text(replace_between_markers(datasheet.read_text(), block))
+        say(f"wrote the results table into {datasheet.relative_to(ROOT)}")
+        plot_noise(run, out, name)
+        plot_gain_codes(run, out, name)
+        plot_ripple(run, out, name)
+        plot_trimmed(run, out, name)
+    except (ResultsError, OSError, KeyError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()

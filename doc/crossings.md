@@ -7,7 +7,8 @@ once at the crossings below. These runs sit outside sign-off: `make crossings` r
 their own configuration, `benches/crossings.toml`, which CI's `signoff run` on `signoff/*.toml`
 never reads.
 
-Every figure on this page comes from one `make crossings` run (4 min 41 s on 3 cores), with the
+Every figure on this page but the stability section's comes from one `make crossings` run
+(4 min 41 s on 3 cores), with the
 array extracted from its drawn layout (attenuated trim banks, reset to vicm) and the other blocks
 from their schematics. No row judges them here; the limits column repeats the specification's.
 
@@ -30,8 +31,7 @@ passives.
 | Ripple loop at 8 mV of OTA offset | `signoff sim benches/crossings.toml ripple --corner ss_cold --at=skew=-0.16 --out build/crossings/skew` |
 | OTA offset of that skew | `signoff sim benches/crossings.toml ota_skew --corner ss_cold --at=skew=-0.16,0.06 --out build/crossings/ota_skew` |
 
-`make crossings` runs all three and exits non-zero if any run fails; it did, for the one failure
-below.
+`make crossings` runs all three and exits non-zero if any run fails.
 
 ## Stability (stb)
 
@@ -41,21 +41,22 @@ common-mode loop of the ripple loop, and the common-mode row the lesser of the t
 
 | Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| pm_dm_a, pm_dm_b | 50 min | 74.8 | 72.0 | no result | 75.2 |
-| fc_dm (kHz) | | 151.1 | 186.1 | no result | 156.4 |
-| pm_cmout_a, pm_cmout_b | | 69.6 | 61.8 | no result | 67.9 |
-| fc_cmout (kHz) | | 171.1 | 223.2 | no result | 188.7 |
-| pm_cmint_a, pm_cmint_b | | 90.3 | 90.2 | no result | 90.1 |
-| fc_cmint (Hz) | | 146 | 762 | no result | 864 |
-| pm_cm_a, pm_cm_b | 50 min | 69.6 | 61.8 | no result | 67.9 |
+| pm_dm_a, pm_dm_b | 50 min | 74.8 | 72.0 | 73.7 | 75.2 |
+| fc_dm (kHz) | | 151.1 | 186.1 | 211.5 | 156.4 |
+| pm_cmout_a, pm_cmout_b | | 69.6 | 61.8 | 65.4 | 67.9 |
+| fc_cmout (kHz) | | 171.1 | 223.2 | 251.0 | 188.7 |
+| pm_cmint_a, pm_cmint_b | | 90.3 | 90.2 | 90.5 | 90.1 |
+| fc_cmint (Hz) | | 146 | 762 | 119 | 864 |
+| pm_cm_a, pm_cm_b | 50 min | 69.6 | 61.8 | 65.4 | 67.9 |
 
-**Failure at ss_cold_bcs.** The bench gives no figure there. ngspice finds no DC operating point
-for 7 of its 12 AC runs with the extracted array (11 of 12 with the schematic array in an earlier
-run): gmin and source stepping fail, it falls back to its 10 us transient operating point, and
-the post refuses the run. More Newton steps, more gmin and source steps, and a reset before each
-AC run did not help. This is the held-chopper bench's DC problem, not a measured instability: the
-clocked, clocked20 and ripple benches, which start from reset, settle at the same corner. The
-margin at ss_cold_bcs stays unmeasured until the bench finds that operating point.
+The stability figures come from a later run of the stb bench alone at the four crossings
+(`signoff sim benches/crossings.toml stb --corner ss_hot,ff_low,ss_cold_bcs,ff_hot_wcs -j 4
+--out build/crossings/stbfix`), after the bench was given nodesets and a reset between its
+circuits and phases. In the first `make crossings` run the bench found no DC operating point at
+ss_cold_bcs for 7 of its 12 AC runs: each run began from the previous circuit's or phase's
+solution, and from there gmin and source stepping failed. Started from the nodes' design levels,
+Newton converges at once in every run. The margins at ss_hot, ff_low and ff_hot_wcs are the same
+as in the first run to 0.1 degree, and at the sign-off corners to 0.001 degree.
 
 ## Gain, input impedance, supply current (clocked, 10 mV)
 

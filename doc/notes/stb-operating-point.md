@@ -19,6 +19,12 @@ margins read 72-78 deg (differential) and 62-72 deg (common mode).
 **Later.** The integrators' common-mode loop needs a circuit of its own. A 10 pS shunt at each
 device node around their summing nodes draws more than the gate leakage and rails that loop, so
 the stb bench measures it on a copy of the ripple loop's blocks on the kit's 0.1 pS shunt, and
-`stb_post.py` refuses any run whose operating point came from ngspice's transient fallback. At
-the crossing of ss transistors with bcs passives (1.08 V, 0 C) Newton, gmin and source stepping
-still fail for most of the bench's AC runs, so that margin is open (`doc/crossings.md`).
+`stb_post.py` refuses any run whose operating point came from ngspice's transient fallback.
+
+**Crossing of ss transistors with bcs passives (1.08 V, 0 C).** Newton, gmin and source stepping
+still failed for 7 of the bench's 12 AC runs. A lone operating point of the macro converged there
+in either phase; the runs failed because each began from the solution of the circuit or phase
+before it. The bench now gives `.nodeset` levels for the macro's and the copy's main nodes
+(outputs at vocm, summing nodes and integrators near vicm, the first stage's outputs at 0.475 V),
+runs the copy first, and resets the circuit between circuits and phases. Every run then converges
+by Newton, and the margins at the sign-off corners are unchanged to 0.001 degree.
