@@ -14,13 +14,13 @@ iib ib 0 2u
 vocm vocm 0 0.6
 vicm vicm 0 0.35
 
-* choppers held straight; ripple loop held in reset, so Gm3 sits at balance
+* choppers held straight; ripple loop held in reset, so Gm3 sits at balance, the OTA not
 vclk clk 0 {vdd}
 vclkb clkb 0 0
 vrst rst 0 {vdd}
 
 xbias ib pb vdd 0 bias
-xota sp sn d1p d1n outp outn cmc nb clk clkb pb vdd 0 ota skew={skew}
+xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota skew={skew}
 xcmfb outp outn vocm cmc nb vdd 0 cmfb
 xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl
 cloadp outp 0 5p

@@ -41,7 +41,7 @@ vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 * the macro's blocks, wired as in ccia except for the break at the OTA outputs
 xbias ib pb vdd 0 bias
 xarray inp inn outp outn sp sn vicm clk clkb rst t0 t1 t2 t3 t4 vdd 0 array
-xota sp sn d1p d1n oap oan cmc nb clk clkb pb vdd 0 ota
+xota sp sn d1p d1n oap oan cmc nb clk clkb rst pb vdd 0 ota
 xcmfb outp outn vocm cmc nb vdd 0 cmfb
 xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl
 xrbp sp vicm 0 rbias

@@ -4,7 +4,7 @@
 * bias, capacitor array, OTA and its common-mode loop, ripple loop
 xbias ib pb vdd vss bias
 xarray inp inn outp outn sp sn vicm clk clkb rst t0 t1 t2 t3 t4 vdd vss array
-xota sp sn d1p d1n outp outn cmc nb clk clkb pb vdd vss ota skew={skew}
+xota sp sn d1p d1n outp outn cmc nb clk clkb rst pb vdd vss ota skew={skew}
 xcmfb outp outn vocm cmc nb vdd vss cmfb
 xrrl outp outn d1p d1n vicm clk clkb rst pb vdd vss rrl
 

@@ -1,5 +1,5 @@
 * Two-stage chopped OTA
-.subckt ota sp sn d1p d1n outp outn cmc nb clk clkb bias vdd vss skew=0
+.subckt ota sp sn d1p d1n outp outn cmc nb clk clkb rst bias vdd vss skew=0
 
 * tail
 xtail tail bias vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 16 units of the pb cell: 16 uA
@@ -15,6 +15,14 @@ xncasn d1n vcas xn vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u p
 * nmos loads
 xloadp xp cmc vss vss sg13_lv_nmos w=16u l=8u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; W*L 128 um^2, strong inversion: low gm and 1/f; 8 x replica
 xloadn xn cmc vss vss sg13_lv_nmos w=16u l=8u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
+* first-stage outputs equalised in reset
+* The array's output switch alone can't hold the outputs against the OTA's own offset in reset
+* (40-140 mV left at 2 mV); shorting d1p to d1n removes the second stage's drive.
+xequalisen d1p rst d1n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; d1 near 0.47 V: the NMOS carries it at 1.08 V
+xequalisep d1p rstb d1n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xresetinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xresetinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output chopper
 xch2 d1p d1n g2p g2n clk clkb vdd vss chop wn=0.5u wp=1u l=0.13u ; small: high-impedance node
@@ -53,4 +61,5 @@ xwcmc cmc vss cparasitic c=10f
 xwvcas vcas vss cparasitic c=8f
 xwnb nb vss cparasitic c=5f
 xwxr xr vss cparasitic c=2f
+xwrstb rstb vss cparasitic c=3f
 .ends ota

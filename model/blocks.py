@@ -83,7 +83,7 @@ def ota_deck(header, netlist):
              "* choppers held straight; ripple loop in reset, so Gm3 sits at balance",
              "vclk clk 0 {vdd}", "vclkb clkb 0 0", "vrst rst 0 {vdd}",
              "xbias ib pb vdd 0 bias",
-             "xota sp sn d1p d1n outp outn cmc nb clk clkb pb vdd 0 ota",
+             "xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota",
              "xcmfb outp outn vocm cmc nb vdd 0 cmfb",
              "xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl",
              "cloadp outp 0 5p", "cloadn outn 0 5p",
