@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sim test unit signoff crossings reset-off clean
+.PHONY: all sim test unit signoff crossings reset-off plots clean
 
 all: test
 
@@ -46,6 +46,11 @@ crossings:
 	signoff sim benches/crossings.toml ripple --corner ss_cold --at=skew=-0.16 --out build/crossings/skew || status=1; \
 	signoff sim benches/crossings.toml ota_skew --corner ss_cold --at=skew=-0.16,0.06 --out build/crossings/ota_skew || status=1; \
 	exit $$status
+
+# generates the datasheet's plots (doc/*.png) and its results table in doc/datasheet.md from the
+# last make signoff (build/signoff/ccia); the layout picture comes from make layout-png
+plots:
+	$(PYTHON) doc/plots.py build/signoff/ccia
 
 clean:
 	rm -rf build

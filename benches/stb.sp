@@ -63,11 +63,12 @@ iinjp 0 oap dc 0 ac 0
 iinjn 0 oan dc 0 ac 0
 
 * With the choppers held nothing sets the outputs or the integrators at DC, so the operating
-* point gets 100 GOhm across each feedback capacitor and 1 GOhm across each integrating one;
-* they act below 40 Hz. This circuit's integrator common mode is held by the 1 GOhm, not by
-* its own loop, which the second circuit measures.
-rdcfp xarray.fp sp 100g
-rdcfn xarray.fn sn 100g
+* point gets 1 GOhm across each feedback and each integrating capacitor. Across Cfb it gives a
+* DC loop gain of about 600 with Rb, which Newton needs at every corner, and it acts below
+* 0.5 kHz, 0.2 % of Cfb's admittance at the crossover. This circuit's integrator common mode is
+* held by the 1 GOhm, not by its own loop, which the second circuit measures.
+rdcfp xarray.fp sp 1g
+rdcfn xarray.fn sn 1g
 rdcip xrrl.intp xrrl.sump 1g
 rdcin xrrl.intn xrrl.sumn 1g
 
@@ -116,12 +117,6 @@ gdcn 0 sumn intp intn -0.5n
 rintp intp sump 100g
 rintn intn sumn 100g
 
-* Newton's starting point: the macro's and the copy's nodes at their design levels. Without
-* it the operating point fails at ss with bcs passives, 1.08 V and 0 C.
-.nodeset v(outp)=0.6 v(outn)=0.6 v(oap)=0.6 v(oan)=0.6 v(sp)=0.35 v(sn)=0.35 v(d1p)=0.475 v(d1n)=0.475
-+ v(xrrl.intp)=0.36 v(xrrl.intn)=0.36 v(xrrl.sump)=0.35 v(xrrl.sumn)=0.35
-+ v(intp)=0.36 v(intn)=0.36 v(sump)=0.35 v(sumn)=0.35 v(intdrive)=0.63 v(intcontrol)=0.63
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -154,8 +149,9 @@ let tii = imag(ti)
 alter iinjc acmag = 0
 wrdata stb_cmint_b.dat tvr tvi tir tii
 
-* start each circuit and phase from the nodesets, not from the last one's solution
+* start each circuit and phase afresh, not from the last one's solution; reset drops options
 reset
+option itl1=5000
 * phase a: straight
 alter eclk gain = 1
 alter eclkb gain = 0
@@ -181,8 +177,9 @@ let tii = imag(ti)
 alter iinjc acmag = 0
 wrdata stb_cmint_a.dat tvr tvi tir tii
 
-* start each circuit and phase from the nodesets, not from the last one's solution
+* start each circuit and phase afresh, not from the last one's solution; reset drops options
 reset
+option itl1=5000
 * phase a: straight
 alter eclk gain = 1
 alter eclkb gain = 0
@@ -230,8 +227,9 @@ alter iinjp acmag = 0
 alter iinjn acmag = 0
 wrdata stb_cmout_a.dat tvr tvi tir tii
 
-* start each circuit and phase from the nodesets, not from the last one's solution
+* start each circuit and phase afresh, not from the last one's solution; reset drops options
 reset
+option itl1=5000
 * phase b: crossed
 alter eclk gain = 0
 alter eclkb gain = 1

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import datetime
 import math
 import re
 import subprocess
@@ -15,6 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+
+import ripple_post  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BEGIN = "<!-- results table: written by doc/plots.py (make plots); do not edit by hand -->"
@@ -209,7 +212,6 @@ def plot_trimmed(run, out, run_name):
 
 
 def plot_ripple(run, out, run_name):
-    import ripple_post
     plt, fig, axis = figure()
     folder = run / "spec" / "ripple" / "tt"
     time, vout, clock = ripple_post.read_waveform(folder / "ripple.dat")
@@ -240,11 +242,24 @@ def plot_noise(run, out, run_name):
     save(plt, fig, out / "noise.png", run_name)
 
 
+# the run's sources: a change here since the commit would make the commit misname the run
+SOURCES_OF_RUN = ("ip", "benches", "model", "layout", "signoff")
+
+
 def run_name(run):
+    """The run named by the commit of its sources and the day it was made."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if commit.returncode != 0:
-        raise ResultsError("git rev-parse failed")
-    return f"signoff run signoff/ccia.toml ({run.relative_to(ROOT)}), commit {commit.stdout.strip()}"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES_OF_RUN], cwd=ROOT,
+                             capture_output=True, text=True)
+    if commit.returncode != 0 or changed.returncode != 0:
+        raise ResultsError("git failed; the run can't be named")
+    if changed.stdout.strip():
+        raise ResultsError("sources differ from the commit, so it can't name the run:\n" + changed.stdout)
+    values = run / "spec" / "values.csv"
+    if not values.is_file():
+        raise ResultsError(f"{values} is missing: run make signoff first")
+    day = datetime.date.fromtimestamp(values.stat().st_mtime).isoformat()
+    return f"signoff run signoff/ccia.toml, commit {commit.stdout.strip()}, {day}"
 
 
 def main():
@@ -268,7 +283,7 @@ def main():
         plot_gain_codes(run, out, name)
         plot_ripple(run, out, name)
         plot_trimmed(run, out, name)
-    except (ResultsError, OSError, KeyError) as error:
+    except (ResultsError, ripple_post.BadWaveform, OSError, KeyError) as error:
         sys.exit(f"plots: {error}")
 
 
