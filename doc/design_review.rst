@@ -5,7 +5,10 @@ The plan was reviewed before design work started, from the specification and the
 Each finding below gives the failing case, how severe it is, the fix carried into the design
 (or the reason for none), and the sign-off row or recorded run that covers it. Findings R1 to R9
 come from the first review of the plan, S1 to S3 from a second one, and C1 to C5 from the review
-of the first cut, which read its netlists and ran its benches.
+of the first cut, which read its netlists and ran its benches. M1 and M2 were found while the
+Python model was built, and the change that M1 brought was reviewed in the same way: that review
+found no electrical fault and asked for the records that M1's row and ``doc/crossings.md`` now
+give.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +146,24 @@ of the first cut, which read its netlists and ran its benches.
        least. The bank is 31 units of 20 fF behind a series capacitor (LSB 0.50 %), so wiring
        on the drawn layout keeps the bits binary within 0.5 %. Three attempts are recorded.
      - Row trim_choice on the extracted array; ``doc/notes/trim-unit.md``
+   * - M1
+     - The reset did not clear the outputs. The OTA still amplifies its own offset in reset, and
+       the array's outp-outn gate holds the outputs only against the second stage, so with 2 mV
+       of OTA offset the outputs sat at -43, -138 and -24 mV (tt, ss_cold, ff_hot) and Cfb kept
+       that charge at the release. The ripple loop then started up to 2.6 times further out than
+       (C_T/Cfb) Vos, which made most of its reversed ripple (12.5 % at ff_hot) and the 0.425 ms
+       settling at ss_cold.
+     - Degrades margin
+     - The OTA has an rst port and a transmission gate from d1p to d1n, so the second stage
+       gets no drive in reset; the outputs now sit within 1 mV of each other in reset.
+     - Rows rrl_settle, rrl_overshoot; the model bench's ``rrl_start_mv``;
+       ``doc/notes/reset-output-hold.md``
+   * - M2
+     - The plan's ripple-loop gain, with the demodulated current a half period late, gives 36 to
+       47 deg of margin and 36 to 64 % of reversed ripple, while the transistors show 9 to 12.5 %.
+     - The plan's analysis, not the circuit
+     - The integrators take charge: a packet Cs (D before + D after) at each edge, a quarter
+       period late, and Cs dD between edges, a proportional path. The ripple model steps these
+       charges and starts from the output that the reset leaves.
+     - The model bench's ``rrl_*`` figures against the ripple bench's rows, in the datasheet;
+       ``doc/notes/ripple-model-form.md``

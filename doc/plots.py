@@ -129,7 +129,10 @@ def limit_text(spec):
 
 
 def number(value):
-    return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
+    # a model mean of a few aV is zero to the table's precision
+    if abs(value) < 1e-6:
+        return "0"
+    return f"{value:.5g}" if abs(value) < 1e5 else f"{value:.0f}"
 
 
 def corner_text(values):
@@ -150,10 +153,54 @@ def table(limits, rows, own_specs=()):
         by_corner = {corner: [value for where, value, _ in rows[name] if where == corner] for corner in CORNERS}
         cells = [corner_text(by_corner[corner]) if by_corner[corner] else "" for corner in CORNERS]
         every = [value for values in by_corner.values() for value in values]
-        stretch = " (stretch)" if spec.get("stretch") else ""
         source = SOURCES.get(name, TRANSISTORS)
-        lines.append(f"| {spec['about']}{stretch} | {limit_text(spec)} | {' | '.join(cells)} | "
+        lines.append(f"| {spec['about']} | {limit_text(spec)} | {' | '.join(cells)} | "
                      f"{number(worst(every, spec.get('min'), spec.get('max')))} | {source} |")
+    return "\n".join(lines)
+
+
+def corner_values(rows, name):
+    """{corner: [values]} of one row."""
+    if name not in rows:
+        raise ResultsError(f"row {name} is not in the run")
+    return {corner: [value for where, value, _ in rows[name] if where == corner] for corner in CORNERS}
+
+
+def model_table(rows, printed):
+    """Model figures beside the transistor rows that measure the same thing, at each corner.
+    printed: {corner: the model bench's figures}."""
+    def transistors(name):
+        return {corner: values[0] for corner, values in corner_values(rows, name).items()}
+
+    offsets = corner_values(rows, "offset")
+    for corner, bounds in offsets.items():
+        if len(bounds) != 2:
+            raise ResultsError(f"offset at {corner}: {len(bounds)} values, not the two 3-sigma bounds")
+    pairs = [
+        ("Gain at code 16, 10 mV, two-point", "gain16", {c: printed[c]["gain16_transistors"] for c in CORNERS}),
+        ("Ripple loop settling (ms)", "rrl_settle_ms", transistors("rrl_settle")),
+        ("Reversed ripple (%)", "rrl_overshoot_pct", transistors("rrl_overshoot")),
+        ("Output ripple, 1 to 2 ms (mVpp)", "rrl_ripple_pp_mv", transistors("rrl_ripple")),
+        ("Input offset, mean (uV)", "offset_mean_uv", {c: sum(offsets[c]) / 2 for c in CORNERS}),
+        ("Input offset, sigma (uV)", "offset_sigma_uv", {c: (max(offsets[c]) - min(offsets[c])) / 6 for c in CORNERS}),
+    ]
+    lines = ["| Figure | " + " | ".join(f"{c} model | {c} transistors" for c in CORNERS) + " |",
+             "|---|" + "---|---|" * len(CORNERS)]
+    for label, name, measured in pairs:
+        cells = [f"{number(printed[c][name])} | {number(measured[c])}" for c in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+NOISE_PARTS = (("Bias resistors", "rb_nv"), ("OTA, CMFB and bias", "ota_nv"), ("Ripple loop", "rrl_nv"),
+               ("Array switches", "array_nv"), ("Total", "vn_nv"))
+
+
+def noise_table(printed):
+    """Each part's folded input noise at 100 Hz, nV/rtHz, at each corner."""
+    lines = ["| Part | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, name in NOISE_PARTS:
+        lines.append(f"| {label} | " + " | ".join(number(printed[c][name]) for c in CORNERS) + " |")
     return "\n".join(lines)
 
 
@@ -201,10 +248,17 @@ def plot_gain_codes(run, out, run_name):
 def plot_trimmed(run, out, run_name):
     plt, fig, axis = figure()
     columns = read_columns(run / "spec" / "model" / "tt" / "draws.csv")
-    bins = np.linspace(19.5, 20.5, 101)
-    axis.hist(columns["gain_untrimmed"], bins=bins, alpha=0.6, label="code 16, untrimmed")
-    axis.hist(columns["gain_trimmed"], bins=bins, alpha=0.6, label="code chosen at 27 C")
-    axis.set_xlabel("gain at tt")
+    untrimmed = 100 * (columns["gain_untrimmed"] / 20 - 1)
+    trimmed = 100 * (columns["gain_trimmed"] / 20 - 1)
+    span = max(0.5, float(np.abs(np.concatenate([untrimmed, trimmed])).max()) * 1.1)
+    bins = np.linspace(-span, span, 81)
+    axis.hist(untrimmed, bins=bins, histtype="step", lw=1.5, label="code 16, untrimmed")
+    axis.hist(trimmed, bins=bins, alpha=0.5, label="code chosen by the production trim")
+    for edge in (-0.3, 0.3):
+        axis.axvline(edge, color="g", lw=0.8)
+    codes, counts = np.unique(columns["chosen_code"].astype(int), return_counts=True)
+    chosen = ", ".join(f"{code}: {count}" for code, count in zip(codes, counts))
+    axis.set_xlabel(f"gain error at tt (%); codes chosen {chosen}")
     axis.set_ylabel(f"draws of {len(columns['draw'])}")
     axis.set_title("Gain over the model's mismatch draws, before and after trim")
     axis.legend(fontsize=8)
@@ -226,16 +280,22 @@ def plot_ripple(run, out, run_name):
     save(plt, fig, out / "ripple_settling.png", run_name)
 
 
+NOISE_LABELS = {"ip_nv": "total", "rb_nv": "bias resistors", "ota_nv": "OTA, CMFB, bias",
+                "rrl_nv": "ripple loop", "array_nv": "array switches"}
+
+
 def plot_noise(run, out, run_name):
     plt, fig, axis = figure()
     columns = read_columns(run / "spec" / "noise" / "tt" / "noise_spectrum.csv")
-    frequency = columns.pop("frequency_hz")
-    for name, density in columns.items():
-        axis.loglog(frequency, density * 1e9, label=name.replace("_v_rthz", ""))
+    frequency = columns["frequency_hz"]
+    shown = (frequency >= 2e3) & (frequency <= 1e6)
+    for name, label in NOISE_LABELS.items():
+        axis.loglog(frequency[shown], columns[name][shown], lw=2 if name == "ip_nv" else 1, label=label)
+    for harmonic in range(1, 22, 2):
+        axis.axvline(harmonic * 20e3, color="0.8", lw=0.5)
     folded = read_printed(run / "spec" / "noise" / "tt" / "command.log")["vn_nv"]
-    axis.axhline(folded, color="k", ls="--", lw=0.8, label=f"folded at 100 Hz: {folded:.1f} nV")
-    axis.axvline(20e3, color="0.5", lw=0.6)
-    axis.set_xlabel("frequency (Hz), choppers held")
+    axis.axhline(folded, color="k", ls="--", lw=0.8, label=f"folded to 100 Hz: {folded:.1f} nV")
+    axis.set_xlabel("frequency (Hz), choppers held; grey: 20 kHz and its odd harmonics")
     axis.set_ylabel("input noise (nV/rtHz)")
     axis.set_title("Input-referred noise by part, tt (.noise estimate)")
     axis.legend(fontsize=7)
@@ -275,7 +335,16 @@ def main():
         say(f"reading {run}")
         config = tomllib.loads((ROOT / "signoff" / "ccia.limits.toml").read_text())
         own = tomllib.loads((ROOT / "signoff" / "ccia.toml").read_text()).get("spec", [])
-        block = f"Made from `{name}`.\n\n" + table(config["spec"], read_values(run / "spec" / "values.csv"), own)
+        rows = read_values(run / "spec" / "values.csv")
+        model = {corner: read_printed(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+        noise = {corner: read_printed(run / "spec" / "noise" / corner / "command.log") for corner in CORNERS}
+        block = "\n\n".join([
+            f"Made from `{name}`.", table(config["spec"], rows, own),
+            "The model's figures beside the transistor benches' (the model bench and the rows' benches "
+            "of the same run; the transistor offset sigma is the row's 3-sigma span over 6):",
+            model_table(rows, model),
+            "The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rtHz):",
+            noise_table(noise)])
         datasheet = Path(arguments.datasheet)
         datasheet.write_text(replace_between_markers(datasheet.read_text(), block))
         say(f"wrote the results table into {datasheet.relative_to(ROOT)}")

@@ -61,3 +61,55 @@ def test_table_replaces_only_between_markers():
     assert plots.replace_between_markers(text, "new") == f"head\n{plots.BEGIN}\nnew\n{plots.END}\ntail\n"
     with pytest.raises(plots.ResultsError):
         plots.replace_between_markers("no markers", "new")
+
+
+def small_run():
+    rows = {}
+    for corner, settle, spread in (("tt", 0.125, (-12.0, 13.0)), ("ss_cold", 0.2, (-6.0, 6.0)), ("ff_hot", 0.3, (-18.0, 17.0))):
+        rows.setdefault("rrl_settle", []).append((corner, settle, "ms"))
+        rows.setdefault("rrl_overshoot", []).append((corner, 5.0, "%"))
+        rows.setdefault("rrl_ripple", []).append((corner, 1.2, "mV"))
+        rows.setdefault("offset", []).extend([(corner, spread[0], "uV"), (corner, spread[1], "uV")])
+    printed = {corner: {"gain16": 20.0, "gain16_transistors": 19.99, "rrl_settle_ms": 0.1,
+                        "rrl_overshoot_pct": 4.0, "rrl_ripple_pp_mv": 0.3, "offset_mean_uv": 0.0,
+                        "offset_sigma_uv": 4.0, "rb_nv": 30.0, "ota_nv": 40.0, "rrl_nv": 20.0,
+                        "array_nv": 5.0, "vn_nv": 54.0} for corner in plots.CORNERS}
+    return rows, printed
+
+
+def test_model_table_puts_model_beside_transistors():
+    rows, printed = small_run()
+    lines = plots.model_table(rows, printed).splitlines()
+    assert lines[3].startswith("| Ripple loop settling (ms) | 0.1 | 0.125 | 0.1 | 0.2 | 0.1 | 0.3 |")
+    # offset mean and sigma from the 3-sigma bounds: (-12 + 13) / 2 and 25 / 6
+    assert lines[6].startswith("| Input offset, mean (uV) | 0 | 0.5 |")
+    assert lines[7].startswith(f"| Input offset, sigma (uV) | 4 | {25 / 6:.5g} |")
+
+
+def test_model_table_needs_its_rows():
+    rows, printed = small_run()
+    del rows["rrl_ripple"]
+    with pytest.raises(plots.ResultsError):
+        plots.model_table(rows, printed)
+    rows, printed = small_run()
+    rows["offset"] = rows["offset"][1:]
+    with pytest.raises(plots.ResultsError):
+        plots.model_table(rows, printed)
+
+
+def test_noise_table_rows_in_order():
+    _, printed = small_run()
+    lines = plots.noise_table(printed).splitlines()
+    assert lines[2] == "| Bias resistors | 30 | 30 | 30 |"
+    assert lines[-1] == "| Total | 54 | 54 | 54 |"
+
+
+def test_printed_figures_read_and_refuse_garbage(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("model: running ota\nvn_nv = 56.7\ngain16 = 20.001\n")
+    assert plots.read_printed(log) == {"vn_nv": 56.7, "gain16": 20.001}
+    log.write_text("vn_nv = fast\n")
+    with pytest.raises(plots.ResultsError):
+        plots.read_printed(log)
+    with pytest.raises(plots.ResultsError):
+        plots.read_printed(tmp_path / "missing.log")

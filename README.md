@@ -34,7 +34,7 @@ from its extracted layout.
 |---|---|---|
 | `ccia` | `ip/ccia.sp` | Top level: the blocks below and the two 30 MOhm bias resistors |
 | `array` | `ip/array.sp`, `layout/array.py` | CH1, Cin, CH3, Cfb0, the two trim banks, trim switches, reset switches; drawn |
-| `ota` | `ip/ota.sp` | Cascoded PMOS-input first stage, CH2, NMOS common-source second stage, Miller capacitors |
+| `ota` | `ip/ota.sp` | Cascoded PMOS-input first stage, CH2, NMOS common-source second stage, Miller capacitors, a reset gate across the first stage's outputs |
 | `cmfb` | `ip/cmfb.sp` | Output common-mode feedback into the OTA's load line |
 | `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop, Gm3 |
 | `bias` | `ip/bias.sp` | Reference diode on the ib pin and its filtered copy pb |
@@ -71,54 +71,44 @@ quantisation is +-0.25 % of gain.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/ccia.toml` (`make signoff`,
-7 min 7 s on 8 cores) with the array extracted from its drawn layout and the other blocks from
-their schematics, at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and
-ff_hot (ff, 1.32 V, 70 C, passives bcs). The offset is the mean plus or minus three sigma of 20
-fixed-seed mismatch samples at each corner; the trimmed gain runs 5 samples at each corner, the
-code chosen at 27 C on the same draw. The array's own row comes from `signoff run
-signoff/array.toml` (DRC clean, LVS match, extracted).
+The datasheet, `doc/datasheet.md`, gives every row at each corner with its source, the model
+beside the transistors, the noise by part, the production trim step by step and the main curves.
+The table below repeats the worst figure of each row from the same run, `make signoff` at commit
+1b0f15c: the array extracted from its drawn layout, the other blocks from their schematics, at
+tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives
+bcs). Both configurations end in SIGNOFF PASS, and both planted circuit faults are caught.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.982 (19.982-19.995) | ss_cold | transistors, extracted array |
-| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.978 (19.978-19.995) | ss_cold | transistors, extracted array |
-| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.963 (19.963-19.997) | ss_cold | transistors, extracted array |
-| Gain after trim, stretch | 19.94 to 20.06 | 19.963 | ss_cold | transistors, extracted array |
-| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -18.6 uV | ff_hot | transistors, extracted array |
-| Ripple loop settling, 2 mV OTA offset | 1 ms | 0.425 ms (0.125-0.425) | ss_cold | transistors, extracted array |
-| Reversed ripple over first ripple | 18 % | 12.5 % | ff_hot | transistors, extracted array |
-| Output ripple, 1 to 2 ms | 12 mVpp | 3.0 mVpp | ss_cold | transistors, extracted array |
-| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.024 mV/ms | ss_cold | transistors, extracted array |
-| Input impedance | 2 MOhm | 2.60 MOhm | ss_cold | transistors, extracted array |
-| Phase margin, differential, held straight or crossed | 50 deg | 71.9 deg | ff_hot | transistors, extracted array |
-| Phase margin, weaker common-mode loop, held straight or crossed | 50 deg | 61.7 deg | ff_hot | transistors, extracted array |
-| Supply current | 50 uA | 41.5 uA | tt | transistors, extracted array |
-| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.97 mV | ff_hot | transistors, extracted array |
-| Trim choice over the model's 2000 draws | 0 misses | 0 | every corner | model, block values from the extracted array |
-| Array alone, Cin over Cfb at code 16 | 19.4 to 20.6 | 19.958 (19.958-19.963) | ff_hot | extracted layout (`signoff run signoff/array.toml`) |
-| Input noise at 100 Hz | 100 nV/rtHz | not built yet | |  |
-| Model against transistors, gain | 0.3 % | not built yet | |  |
+| Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.982 | ss_cold | transistors |
+| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.978 | ss_cold | transistors |
+| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.965 | ss_cold | transistors, 5 samples a corner |
+| Gain after trim, stretch | 19.94 to 20.06 | 19.965 | ss_cold | transistors, 5 samples a corner |
+| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -16.9 uV | ff_hot | transistors, 20 samples a corner |
+| Ripple loop settling, 2 mV OTA offset | 1 ms | 0.125 ms | every corner | transistors |
+| Reversed ripple over first ripple | 18 % | 7.4 % | ff_hot | transistors |
+| Output ripple, 1 to 2 ms | 12 mVpp | 1.34 mVpp | ss_cold | transistors |
+| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0017 mV/ms | ss_cold | transistors |
+| Input impedance | 2 MOhm | 2.61 MOhm | ss_cold | transistors |
+| Input noise at 100 Hz | 100 nV/rtHz | 70.5 nV/rtHz | ff_hot | model, estimate from .noise |
+| Phase margin, differential, held straight or crossed | 50 deg | 71.8 deg | ff_hot | transistors |
+| Phase margin, weaker common-mode loop | 50 deg | 61.6 deg | ff_hot | transistors |
+| Supply current | 50 uA | 41.5 uA | tt | transistors |
+| Model against transistors, gain | 0.3 % | 0.11 % | ss_cold | model and transistors |
+| Trim choice over the model's 2000 draws | 0 misses | 0 | every corner | model |
+| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.97 mV | ff_hot | transistors |
+| Array alone, Cin over Cfb at code 16 | 19.4 to 20.6 | 19.958 | ff_hot | extracted layout (`signoff/array.toml`) |
 
-The common-mode margin is the lesser of the output CMFB loop and the ripple loop's integrator
-loop; the integrator loop has 90 deg at every corner. The trim choice comes from the model on
-block values that its bench simulates at the corner on the extracted array; the same bench with
-20 000 draws finds no miss either (see `doc/notes/trim-unit.md`).
+"Transistors" means the whole macro in ngspice with the extracted array. The common-mode margin
+is the lesser of the output CMFB loop and the ripple loop's integrator loop, which has 90 deg at
+every corner. The noise is an estimate: `.noise` with the choppers held at 20 kHz and its odd
+harmonics, each part folded by the model. The 2 mV OTA offset of the ripple bench comes from a
+width skew of 0.06 on the input pair (-2.23, -2.05 and -2.50 mV at tt, ss_cold and ff_hot, from
+the model bench's block run).
 
-The 2 mV OTA offset of the ripple bench comes from a width skew of 0.06 on the input pair. The
-`ota_skew` bench (OTA, CMFB and ripple loop in reset, loop closed at DC) gives -2.23 mV at tt,
--2.05 mV at ss_cold and -2.50 mV at ff_hot. At ss_cold the loop's fast settling leaves a
-reversed tail of 5.6 mV that decays with a time constant of about 0.4 ms, which sets the
-0.425 ms. With rst never
-raised (`make reset-off`), the ripple bench settles in 0.88 ms with 23 % reversed ripple (first
-cut, schematic); see `doc/notes/reset-off.md`.
-
-The crossings of the specification's ranges that the corners leave out (ss hot, ff at 1.08 V,
-passives against transistors, the ripple loop at 8 mV of OTA offset) are recorded in
-`doc/crossings.md` (`make crossings`, outside CI).
-
-The clocked bench (1 ms of the whole circuit) at tt took 25 s on one thread with the extracted
-array (`make sim`, wall time including the kit's model load).
+The crossings of the specification's ranges that the corners leave out are recorded in
+`doc/crossings.md` (`make crossings`, outside CI). A clocked millisecond of the whole circuit
+(`make sim`) took 27 s on one thread at tt with the extracted array, at commit 1b0f15c.
 
 ## Tools
 
@@ -136,6 +126,7 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 | `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current |
 | `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI |
 | `make reset-off` | The ripple bench with rst never raised, at tt |
+| `make plots` | Generates the datasheet's plots and its results tables from the last `make signoff` |
 | `signoff sim signoff/ccia.toml BENCH --corner tt` | One bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took and prints
@@ -151,7 +142,8 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took 
 | `ripple` | deck and `benches/ripple_post.py` | settle_ms, ripple_pp_mv, drift_mv_per_ms, overshoot_pct |
 | `stb` | deck and `benches/stb_post.py` | pm_dm_a/b, pm_cmout_a/b, pm_cmint_a/b, pm_cm_a/b (the lesser common-mode loop) and the crossovers |
 | `trim` | command `benches/trim.py` | gain_production, code, gain (one transient from +10 to -10 mV at each step) |
-| `model` | command `benches/model.py` | the array's and OTA's block values at the corner, trim_misses over 2000 draws |
+| `model` | command `benches/model.py` | the block values at the corner; gain16 (model) against gain16_transistors (code 16, two-point from +-10 mV, simulated by the same bench) and gain_err_pct; trim_misses over 2000 draws; the ripple model's rrl_* figures; the offset model's offset_* figures |
+| `noise` | command `benches/noise.py` | vn_nv and its parts rb_nv, ota_nv, rrl_nv, array_nv (`.noise` with the choppers held at 20 kHz and its odd harmonics to 420 kHz, each part folded by `model/noise.py`), bench_nv (bridge arms, left out), rhigh_thermal_ratio (one bias-resistor piece against 4kT/R; the bench fails outside 0.95 to 1.05) |
 | `array_ratio` | deck, in `signoff/array.toml` | ratio, Cin over Cfb at code 16 through the held choppers |
 | `ota_skew` | deck | vos_mv of the OTA at the ripple bench's skew |
 | `ripple_noreset` | deck and `benches/ripple_post.py` | the ripple figures with rst never raised |
@@ -165,10 +157,12 @@ common-mode loop on a copy of the ripple loop's blocks, and reads each margin at
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built: the noise bench and the model's gain against
-the transistors, which come with the rest of the Python model, and the two planted circuit faults.
-The layout's planted fault (one Cin unit's bottom plate wired to the other side) is in
-`signoff/array.toml` and is caught by LVS. At the crossing of slow transistors with fast passives
-at 1.08 V and 0 C the stb bench finds no DC operating point with the choppers held, so that
-margin is not measured (`doc/crossings.md`). The design review and what covers each finding are in
-`doc/design_review.rst`; design failures met on the way are in `doc/notes/`.
+Every row of the specification is met at every corner, and each of the three planted faults (a
+Cin unit wired to the other side in the layout, the bias resistors a tenth as long, the Miller
+capacitors a tenth of their side) is caught by its row. Only the capacitor array is drawn.
+`signoff/pending` holds one item, outside sign-off: at the crossing of slow transistors with fast
+passives at 1.08 V and 0 C, the stb bench finds no DC operating point for its copy of the ripple
+loop in one chopper phase, so that crossing's margins are not recorded; three attempts are in
+`doc/crossings.md`. The design review and
+what covers each finding are in `doc/design_review.rst`; design failures met on the way are in
+`doc/notes/`.

@@ -7,10 +7,10 @@ once at the crossings below. These runs sit outside sign-off: `make crossings` r
 their own configuration, `benches/crossings.toml`, which CI's `signoff run` on `signoff/*.toml`
 never reads.
 
-Every figure on this page but the stability section's comes from one `make crossings` run
-(4 min 41 s on 3 cores), with the
-array extracted from its drawn layout (attenuated trim banks, reset to vicm) and the other blocks
-from their schematics. No row judges them here; the limits column repeats the specification's.
+Every figure on this page comes from one `make crossings` run (4 min 44 s on 3 cores) at commit
+1b0f15c, with the array extracted from its drawn layout and the other blocks from their
+schematics, after the OTA's reset was given its first-stage equaliser. No row judges them here;
+the limits column repeats the specification's.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -36,37 +36,49 @@ passives.
 ## Stability (stb)
 
 Phase margins in degrees and crossovers; a and b are the choppers held straight and crossed,
-which read the same to 0.01 degree. cmout is the output common-mode loop, cmint the integrators'
+which read the same to 0.05 degree. cmout is the output common-mode loop, cmint the integrators'
 common-mode loop of the ripple loop, and the common-mode row the lesser of the two.
 
 | Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| pm_dm_a, pm_dm_b | 50 min | 74.8 | 72.0 | 73.7 | 75.2 |
-| fc_dm (kHz) | | 151.1 | 186.1 | 211.5 | 156.4 |
-| pm_cmout_a, pm_cmout_b | | 69.6 | 61.8 | 65.4 | 67.9 |
-| fc_cmout (kHz) | | 171.1 | 223.2 | 251.0 | 188.7 |
-| pm_cmint_a, pm_cmint_b | | 90.3 | 90.2 | 90.5 | 90.1 |
-| fc_cmint (Hz) | | 146 | 762 | 119 | 864 |
-| pm_cm_a, pm_cm_b | 50 min | 69.6 | 61.8 | 65.4 | 67.9 |
+| pm_dm_a, pm_dm_b | 50 min | 74.7 | 71.9 | no result | 75.1 |
+| fc_dm (kHz) | | 151.5 | 186.4 | no result | 156.7 |
+| pm_cmout_a, pm_cmout_b | | 69.6 | 61.8 | no result | 67.9 |
+| fc_cmout (kHz) | | 171.0 | 223.2 | no result | 188.7 |
+| pm_cmint_a, pm_cmint_b | | 90.3 | 90.2 | no result | 90.1 |
+| fc_cmint (Hz) | | 145 | 762 | no result | 864 |
+| pm_cm_a, pm_cm_b | 50 min | 69.6 | 61.8 | no result | 67.9 |
 
-The stability figures come from a later run of the stb bench alone at the four crossings
-(`signoff sim benches/crossings.toml stb --corner ss_hot,ff_low,ss_cold_bcs,ff_hot_wcs -j 4
---out build/crossings/stbfix`), after the bench was given nodesets and a reset between its
-circuits and phases. In the first `make crossings` run the bench found no DC operating point at
-ss_cold_bcs for 7 of its 12 AC runs: each run began from the previous circuit's or phase's
-solution, and from there gmin and source stepping failed. Started from the nodes' design levels,
-Newton converges at once in every run. The margins at ss_hot, ff_low and ff_hot_wcs are the same
-as in the first run to 0.1 degree, and at the sign-off corners to 0.001 degree.
+**No result at ss_cold_bcs.** The bench runs two circuits, the macro broken at the OTA outputs and
+a copy of the ripple loop's blocks broken at the integrators' common-mode control, each in both
+chopper phases. At ss_cold_bcs the copy's operating point in phase a is not found: dynamic and true
+gmin stepping and source stepping fail, ngspice falls back to a transient operating point, and the
+post refuses the whole run. Every other run of the bench converges by Newton there. These attempts
+were recorded:
+
+1. More Newton steps (`itl1` 5000, then 50 000), more gmin and source steps: no operating point.
+2. `.nodeset` levels for both circuits, the copy run first, and a reset between circuits and
+   phases: every run converged on the first cut's OTA (pm_dm 73.7 deg, pm_cm 65.4 deg,
+   pm_cmint 90.5 deg at ss_cold_bcs). With the OTA's reset equaliser the same nodesets failed at
+   ss_cold and tt, so they were taken out.
+3. The copy in phase a started from its phase-b solution (0.341 V on the integrators), and from
+   a converged solution on a 1 pS shunt: Newton still fails on the kit's 0.1 pS shunt, and the
+   transient fallback ends at 0.313 V, so the integrators' common mode in that phase rests on a
+   balance of gate leakage that Newton does not find.
+
+The clocked, clocked20 and ripple benches, which run the loops with the clocks, settle at
+ss_cold_bcs (below). The bench keeps 1 GOhm across each Cfb (a DC loop gain of about 600 with Rb)
+and a reset with `itl1` 5000 before each circuit and phase, which made every other run converge.
 
 ## Gain, input impedance, supply current (clocked, 10 mV)
 
 | Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| gain | 19.4 to 20.6 | 19.970 | 19.972 | 19.980 | 19.996 |
+| gain | 19.4 to 20.6 | 19.970 | 19.972 | 19.980 | 19.995 |
 | zin_mohm | 2 min | 2.61 | 3.13 | 3.12 | 2.59 |
 | idd_ua | 50 max (tt only) | 41.1 | 41.5 | 40.8 | 42.0 |
-| chop_amp_mv | | 0.094 | 0.049 | 0.071 | 0.095 |
-| sum_cm_mv | 5 max (own row) | 0.05 | 0.84 | 0.06 | 0.84 |
+| chop_amp_mv | | 0.094 | 0.049 | 0.069 | 0.095 |
+| sum_cm_mv | 5 max (own row) | 0.05 | 0.84 | 0.06 | 0.85 |
 
 ## Gain over the whole input range (clocked20, +-20 mV)
 
@@ -79,33 +91,33 @@ cancels. settle_neg_uv is the change of the mean between the two halves of the s
 | gain | 19.4 to 20.6 | 19.968 | 19.969 | 19.975 | 19.996 |
 | vout_pos_mv | | 399.34 | 399.36 | 399.49 | 399.89 |
 | vout_neg_mv | | -399.38 | -399.39 | -399.52 | -399.95 |
-| settle_neg_uv | | 6.0 | 16.3 | 14.2 | 9.4 |
+| settle_neg_uv | | 5.8 | 16.6 | 14.6 | 9.6 |
 
 ## Ripple loop (ripple, 2 mV skew of 0.06)
 
 | Figure | Limit | ss_hot | ff_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
-| settle_ms | 1 max | 0.325 | 0.225 | 0.375 | 0.125 |
-| overshoot_pct | 18 max | 9.4 | 14.2 | 16.1 | 8.7 |
-| ripple_pp_mv | 12 max | 1.98 | 1.17 | 1.42 | 1.14 |
-| drift_mv_per_ms | 1 max | 0.017 | 0.002 | 0.009 | 0.007 |
+| settle_ms | 1 max | 0.125 | 0.125 | 0.125 | 0.125 |
+| overshoot_pct | 18 max | 1.2 | 6.3 | 3.1 | 5.7 |
+| ripple_pp_mv | 12 max | 1.32 | 1.17 | 1.42 | 1.14 |
+| drift_mv_per_ms | 1 max | 0.0016 | 0.0009 | 0.0008 | 0.0034 |
 
 ## Ripple loop at its correction range (8 mV of OTA offset, ss_cold)
 
 The ota_skew bench (OTA, CMFB and ripple loop in reset, loop closed at DC) gives 8.13 mV at a
 pair width skew of -0.16 at ss_cold, against -2.05 mV at the ripple bench's 0.06. A positive skew
-gives no more than about 4 mV there: -3.04 mV at 0.1, -3.82 mV at 0.15, -4.03 mV at 0.2,
--2.71 mV at 0.3 and +0.87 mV at 0.4 (same bench, ss_cold, `--at=skew=...`), so the
-ripple bench's skew is no measure of offset beyond a few mV.
+gives no more than about 4 mV there (-3.04 mV at 0.1, -3.82 mV at 0.15, -4.03 mV at 0.2,
+-2.71 mV at 0.3 and +0.87 mV at 0.4, on the first cut's OTA), so the ripple bench's skew is no
+measure of offset beyond a few mV.
 
 | Figure | Limit | ss_cold, skew -0.16 |
 |---|---|---|
-| settle_ms | 1 max | 0.375 |
-| overshoot_pct | 18 max | 5.2 |
-| ripple_pp_mv | 12 max | 2.05 |
-| drift_mv_per_ms | 1 max | 0.022 |
-| first_amplitude_mv | | 88.8 |
-| last_amplitude_mv | | 0.40 |
+| settle_ms | 1 max | 0.175 |
+| overshoot_pct | 18 max | 0.5 |
+| ripple_pp_mv | 12 max | 1.95 |
+| drift_mv_per_ms | 1 max | 0.004 |
+| first_amplitude_mv | | 55.5 |
+| last_amplitude_mv | | 0.48 |
 
 Every figure that has a limit meets it at every crossing, except the stability bench at
-ss_cold_bcs, which gives none.
+ss_cold_bcs, which gives none (listed in `signoff/pending`).

@@ -70,6 +70,51 @@ held. Model rows come from the Python model, whose every parameter comes from bl
 that its bench runs at the same corner.
 
 <!-- results table: written by doc/plots.py (make plots); do not edit by hand -->
+Made from `signoff run signoff/ccia.toml, commit 1b0f15c, 2026-12-22`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Worst | Source |
+|---|---|---|---|---|---|---|
+| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.995 |  |  | 19.995 | transistors: schematic, array extracted |
+| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.995 | 19.982 | 19.994 | 19.982 | transistors: schematic, array extracted |
+| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.977 to 19.994 | 19.965 to 19.979 | 19.979 to 19.994 | 19.965 | transistors: schematic, array extracted |
+| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.977 to 19.994 | 19.965 to 19.979 | 19.979 to 19.994 | 19.965 | transistors: schematic, array extracted |
+| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -11.7 to 10.719 | -10.386 to 9.5227 | -16.891 to 14.616 | -16.891 | transistors: schematic, array extracted |
+| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.12501 | 0.12501 | 0.12501 | 0.12501 | transistors: schematic, array extracted |
+| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 3.0254 | 1.3763 | 7.4301 | 7.4301 | transistors: schematic, array extracted |
+| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.2081 | 1.3369 | 1.1983 | 1.3369 | transistors: schematic, array extracted |
+| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0016309 | 0.0017451 | 0.00072556 | 0.0017451 | transistors: schematic, array extracted |
+| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8361 | 2.6058 | 3.1038 | 2.6058 | transistors: schematic, array extracted |
+| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 56.748 | 49.581 | 70.511 | 70.511 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 74.655 | 77.217 | 71.801 | 71.801 | transistors: schematic, array extracted |
+| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 74.618 | 77.183 | 71.761 | 71.761 | transistors: schematic, array extracted |
+| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 67.311 | 71.459 | 61.646 | 61.646 | transistors: schematic, array extracted |
+| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 67.311 | 71.459 | 61.646 | 61.646 | transistors: schematic, array extracted |
+| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.519 |  |  | 41.519 | transistors: schematic, array extracted |
+| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.020795 | 0.10764 | 0.052966 | 0.10764 | model against transistors |
+| Model mismatch draws where the production trim picks a code other than the one that minimises the gain error (model) | at most 0 | 0 | 0 | 0 | 0 | model, 2000 draws |
+| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.26834 | 0.05532 | 0.9746 | 0.9746 | transistors: schematic, array extracted |
+| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.995 | 19.978 | 19.995 | 19.978 | transistors: schematic, array extracted |
+
+The model's figures beside the transistor benches' (the model bench and the rows' benches of the same run; the transistor offset sigma is the row's 3-sigma span over 6):
+
+| Figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
+|---|---|---|---|---|---|---|
+| Gain at code 16, 10 mV, two-point | 20.001 | 19.997 | 20.005 | 19.983 | 19.988 | 19.999 |
+| Ripple loop settling (ms) | 0.125 | 0.12501 | 0.125 | 0.12501 | 0.125 | 0.12501 |
+| Reversed ripple (%) | 0.42684 | 3.0254 | 0.10319 | 1.3763 | 1.6377 | 7.4301 |
+| Output ripple, 1 to 2 ms (mVpp) | 0.30846 | 1.2081 | 0.28026 | 1.3369 | 0.3577 | 1.1983 |
+| Input offset, mean (uV) | 0 | -0.49057 | 0 | -0.43148 | 0 | -1.1377 |
+| Input offset, sigma (uV) | 3.8939 | 3.7364 | 3.4224 | 3.3181 | 5.6085 | 5.2511 |
+
+The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rtHz):
+
+| Part | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Bias resistors | 33.205 | 26.414 | 45.506 |
+| OTA, CMFB and bias | 36.167 | 33.073 | 42.356 |
+| Ripple loop | 27.774 | 24.573 | 32.725 |
+| Array switches | 6.1908 | 7.9329 | 6.0086 |
+| Total | 56.748 | 49.581 | 70.511 |
 <!-- end of results table -->
 
 The input noise is an estimate. ngspice has no periodic noise analysis and its devices are
@@ -79,6 +124,21 @@ at 20 kHz and its odd harmonics up to 420 kHz, refers each part to the input and
 alone must give the thermal noise of its DC resistance.
 
 ## Model against transistors
+
+The Python model (`model/`) takes every parameter from short block simulations that the model
+bench runs at the corner: the array's capacitances at each trim bit (extracted), the OTA's gain
+and input capacitance with the choppers held, the ripple loop's Gm3/gm1, Csense, Cint and
+integrator gain, the bias resistor, and the output that the reset leaves. Its gain is
+G = (Cin/Cfb)/(1 + (C_T/Cfb)/A0). The second table under Characteristics puts its figures beside
+the transistor benches' of the same run.
+
+The gain agrees within 0.11 % at every corner, the row model_gain. The ripple model settles as
+the transistors do, in one 0.125 ms step, but it gives less reversed ripple (0.1 to 1.6 % against
+1.4 to 7.4 %) and a quarter of the late ripple: the transistors' late ripple is mostly glitches at
+the clock edges, which the model leaves out. The offset model puts almost all of the offset in
+the second stage's mismatch over the first stage's gain A1 (376 to 572), and its sigma lies within
+7 % of the one from 20 transistor samples, whose standard error is about 16 %. Its mean is zero,
+as it has no systematic term.
 
 ## Production trim
 
@@ -100,6 +160,31 @@ chips fall. The quantisation is +-0.25 % of gain.
 
 ## Curves
 
+Every curve comes from the run named under Characteristics; `make plots` generates them from it.
+
+![Input noise by part](noise.png)
+
+The input-referred noise of each part with the choppers held, at tt. The chopper folds the noise
+at 20 kHz and its odd harmonics (grey lines) down to the signal band, where the total is the
+dashed line. The bias resistors' noise falls as 1/f in this view, so it counts mostly at 20 kHz.
+
+![Gain against trim code](gain_code.png)
+
+The typical chip's gain at every code at the three corners, from the model. One code moves the
+gain by about 0.5 %.
+
+![Ripple loop settling](ripple_settling.png)
+
+The ripple loop from the reset, with 2 mV of OTA offset at tt: the output's square-wave amplitude
+in each chopping period, from the ripple bench on transistors and from the model.
+
+![Trimmed gain over the model's draws](trimmed_gain.png)
+
+The gain error over the model's 2000 mismatch draws at tt, at code 16 and at the code that the
+production trim chooses. The capacitor mismatch of the kit's model is small against the 0.5 %
+step of one code, so at tt every draw keeps code 16. The procedure moves the code only for a chip
+whose gain at code 16 is more than about 0.25 % off.
+
 ## Layout
 
 ![Array layout](array_layout.png)
@@ -111,3 +196,17 @@ LVS, and its own row (Cin over Cfb at code 16, extracted) is signed off by `sign
 signoff/array.toml`. The other blocks are not drawn.
 
 ## Limitations
+
+The noise figure is an estimate from `.noise` with the choppers held, not a periodic noise
+analysis. Only the capacitor array is drawn. The OTA, its common-mode loop, the ripple loop, the
+bias and the bias resistors are simulated from their schematics with estimated wire loads.
+
+The offset row rests on 20 mismatch samples a corner and the trimmed gain on 5, with fixed
+seeds. The crossings of the specification's ranges that the sign-off corners leave out (slow and
+hot, fast at 1.08 V, passives against transistors, 8 mV of OTA offset) are run once outside
+sign-off and recorded in `doc/crossings.md`. Every limited figure meets its limit there, except
+that at slow transistors with fast passives (1.08 V, 0 C) the stability bench finds no operating
+point for its copy of the ripple loop in one chopper phase, so that crossing has no margin
+recorded.
+
+An on-chip trim search may follow in a later revision.

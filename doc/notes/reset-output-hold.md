@@ -1,9 +1,9 @@
-# Reset: the outputs are not cleared
+# Reset: the outputs were not cleared
 
 rst is meant to clear Cin, Cfb, the outputs and the integrators. In reset the OTA still amplifies
-its own offset, and the output switch of the array (1 um by 0.5 um NMOS and PMOS between outp and
-outn, 5.7 kOhm at tt) holds the outputs together only against the second stage's output
-resistance. With the ripple bench's skew the outputs stay apart in reset:
+its own offset, and in the first cut only the output switch of the array (1 um by 0.5 um NMOS and
+PMOS between outp and outn, 5.7 kOhm at tt) held the outputs together, against the second stage's
+drive. With the ripple bench's skew the outputs stayed apart in reset:
 
 | Corner | OTA offset | Output in reset | Ratio |
 |---|---|---|---|
@@ -26,5 +26,10 @@ and 9.2 to 12.5 % of reversed ripple). Both stay inside their limits (1 ms, 18 %
 Cause: only the output switch holds the outputs in reset, against the OTA's drive from its own
 offset; the switch is weakest at ss_cold (slow devices at 1.08 V), where the ratio is highest.
 
-Fix: not made. The second stage's inputs could be tied together in reset, or the output switch
-made wider; neither has been simulated.
+Fix: the OTA has an rst port, and in reset a transmission gate (NMOS and PMOS, 2 um by 0.13 um)
+ties the first stage's outputs d1p and d1n together, ahead of CH2, so the second stage gets no
+drive from the offset. Benches that hold only the ripple loop in reset, to keep Gm3 at balance
+while the OTA is measured, tie the OTA's rst low. With the same skew the outputs now sit at
+-0.035, -0.93 and -0.010 mV in reset (model bench, `rrl_start_mv`), and the ripple bench on
+transistors settles in 0.125 ms at every corner with 3.0, 1.4 and 7.4 % of reversed ripple and
+1.2 to 1.34 mVpp of ripple (`make signoff` at commit 1b0f15c, array extracted).

@@ -21,7 +21,7 @@ Causes:
   at each edge, and Cs dD between the edges. The edges' staircase lags the averaged integral by a
   quarter period, not a half, and the sensing between edges adds a proportional path
   (Cs / Cint) that leads by as much: the loop is a two-integrator loop with almost no delay.
-- The reset does not clear the outputs (note "Reset: the outputs are not cleared"): it leaves -43, -138 and -24 mV on
+- The reset did not clear the outputs (note "Reset: the outputs were not cleared"): it left -43, -138 and -24 mV on
   them and on Cfb at tt, ss_cold and ff_hot, 0.35 to 2.6 times (C_T / Cfb) Vos. This start, not
   ringing, makes most of the reversed ripple.
 
@@ -32,3 +32,9 @@ staircase and the proportional path: 84, 86 and 81 deg of margin at 4.3, 4.1 and
 gives 6.8, 8.4 and 7.1 % of reversed ripple and settles by 0.125, 0.375 and 0.125 ms, against
 9.2, 9.5 and 12.5 % and 0.125, 0.425 and 0.125 ms on transistors. With outputs that the reset had
 cleared it gives 0.4, 0.0 and 1.6 %.
+
+These figures are from the first cut's reset. Since the reset ties the first stage's outputs
+together, the model gives 0.4, 0.1 and 1.6 % of reversed ripple against 3.0, 1.4 and 7.4 % on
+transistors, and both settle by 0.125 ms (`make signoff` at commit 1b0f15c). The cause of the
+remaining difference in reversed ripple was not found; the model also leaves out the glitches at
+each clock edge, which make most of the transistors' 1.2 mVpp of late ripple.
