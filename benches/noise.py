@@ -10,7 +10,6 @@ of the bias resistor alone must give the thermal noise of its DC resistance.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import blocks  # noqa: E402
 from model import noise as folding  # noqa: E402
 
 FCH = 20e3
@@ -31,7 +31,6 @@ SWEEP = (10, 10.0, 1e6)
 VOCM = 0.6
 VICM = 0.35
 CODE = 16
-TIMEOUT_S = 600
 
 # block instance of ccia -> part of the sum; anything outside xdut is a bench element
 PARTS = {"xrbp": "rb", "xrbn": "rb",
@@ -57,8 +56,8 @@ RHIGH_BAND = (0.95, 1.05)
 RHIGH_PROBE_V = 0.01
 
 
-class BenchError(Exception):
-    pass
+# the block runs' error: a failed run, an unread figure or a void estimate
+BenchError = blocks.BlockError
 
 
 def progress(text):
@@ -129,20 +128,8 @@ def rhigh_deck(header):
 
 def run_deck(folder, name, text):
     """Run one deck and return its log; an error or a transient operating point voids it."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
     progress(f"running {name}")
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{name}: ngspice did not finish: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    check_log(log, name)
-    if done.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {done.returncode}; see {name}.log")
-    return log
+    return check_log(blocks.run_deck(folder, name, text), name)
 
 
 def check_log(log, name="run"):
@@ -150,23 +137,10 @@ def check_log(log, name="run"):
         raise BenchError(f"{name}: ngspice reported an error; see {name}.log")
     if re.search(r"(?i)transient op", log):
         raise BenchError(f"{name}: the operating point came from the transient fallback; refused")
+    return log
 
 
-def read_values(log, names, run="run"):
-    """Each name printed once as 'name = number', finite."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-        if len(found) != 1:
-            raise BenchError(f"{run}: {len(found)} readings of {name}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise BenchError(f"{run}: {name} reads {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{run}: {name} reads {found[0]!r}")
-        values[name] = value
-    return values
+read_values = blocks.read_values
 
 
 def check_operating_point(values):

@@ -21,6 +21,7 @@ xloadn xn cmc vss vss sg13_lv_nmos w=16u l=8u ng=8 as=3.64p ad=3.04p ps=23.64u p
 * (40-140 mV left at 2 mV); shorting d1p to d1n removes the second stage's drive.
 xequalisen d1p rst d1n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; d1 near 0.47 V: the NMOS carries it at 1.08 V
 xequalisep d1p rstb d1n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* reset inverter
 xresetinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xresetinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

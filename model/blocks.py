@@ -76,22 +76,29 @@ def array_deck(code, header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def ota_circuit(header, netlist, skew=0.0):
+    """OTA with CMFB and the ripple loop in reset, choppers straight, unity feedback at DC only."""
+    return [f'.include "{header}"', f'.include "{netlist}"',
+            "vdd vdd 0 {vdd}", "iib ib 0 2u", f"vvocm vocm 0 {VOCM}", f"vvicm vicm 0 {VICM}",
+            "* choppers held straight; ripple loop in reset, so Gm3 sits at balance, the OTA not",
+            "vclk clk 0 {vdd}", "vclkb clkb 0 0", "vrst rst 0 {vdd}",
+            "xbias ib pb vdd 0 bias",
+            f"xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota skew={skew:g}",
+            "xcmfb outp outn vocm cmc nb vdd 0 cmfb",
+            "xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl",
+            "cloadp outp 0 5p", "cloadn outn 0 5p",
+            "* unity feedback at DC only: low-pass at 1.6e-13 Hz",
+            "efeedback feedback 0 outp outn 1", "rlowpass feedback slow 1g", "clowpass slow 0 1k",
+            "esp spx vicm slow 0 -0.5", "esn snx vicm slow 0 0.5",
+            "vsp sp spx dc 0 ac 0", "vsn sn snx dc 0 ac 0",
+            "* current into the integrator outputs drives Gm3's input",
+            "iintp 0 xrrl.intp dc 0 ac 0", "iintn 0 xrrl.intn dc 0 ac 0"]
+
+
 def ota_deck(header, netlist):
-    lines = ["model: OTA gain and input capacitance",
-             f'.include "{header}"', f'.include "{netlist}"',
-             "vdd vdd 0 {vdd}", "iib ib 0 2u", f"vvocm vocm 0 {VOCM}", f"vvicm vicm 0 {VICM}",
-             "* choppers held straight; ripple loop in reset, so Gm3 sits at balance",
-             "vclk clk 0 {vdd}", "vclkb clkb 0 0", "vrst rst 0 {vdd}",
-             "xbias ib pb vdd 0 bias",
-             "xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota",
-             "xcmfb outp outn vocm cmc nb vdd 0 cmfb",
-             "xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl",
-             "cloadp outp 0 5p", "cloadn outn 0 5p",
-             "* unity feedback at DC only: low-pass at 1.6e-13 Hz",
-             "efeedback feedback 0 outp outn 1", "rlowpass feedback slow 1g", "clowpass slow 0 1k",
-             "esp spx vicm slow 0 -0.5", "esn snx vicm slow 0 0.5",
-             "vsp sp spx dc 0 ac 1", "vsn sn snx dc 0 ac -1",
+    lines = ["model: OTA gain and input capacitance", *ota_circuit(header, netlist),
              ".control",
+             "alter vsp acmag = 1", "alter vsn acmag = -1",
              f"ac lin 1 {A0_FREQUENCY:g} {A0_FREQUENCY:g}",
              "let a0 = real((v(outp) - v(outn)) / (v(sp) - v(sn)))",
              "print a0",

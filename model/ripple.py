@@ -260,22 +260,7 @@ def residual(loop):
 
 # block simulations
 
-def ota_circuit(header, netlist, skew):
-    """OTA with CMFB and the ripple loop in reset, choppers straight, unity feedback at DC only."""
-    return [f'.include "{header}"', f'.include "{netlist}"',
-            "vdd vdd 0 {vdd}", "iib ib 0 2u", f"vvocm vocm 0 {blocks.VOCM}", f"vvicm vicm 0 {blocks.VICM}",
-            "vclk clk 0 {vdd}", "vclkb clkb 0 0", "vrst rst 0 {vdd}",
-            "xbias ib pb vdd 0 bias",
-            f"xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota skew={skew:g}",
-            "xcmfb outp outn vocm cmc nb vdd 0 cmfb",
-            "xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl",
-            "cloadp outp 0 5p", "cloadn outn 0 5p",
-            "* unity feedback at DC only: low-pass at 1.6e-13 Hz",
-            "efeedback feedback 0 outp outn 1", "rlowpass feedback slow 1g", "clowpass slow 0 1k",
-            "esp spx vicm slow 0 -0.5", "esn snx vicm slow 0 0.5",
-            "vsp sp spx dc 0 ac 0", "vsn sn snx dc 0 ac 0",
-            "* current into the integrator outputs drives Gm3's input",
-            "iintp 0 xrrl.intp dc 0 ac 0", "iintn 0 xrrl.intn dc 0 ac 0"]
+ota_circuit = blocks.ota_circuit
 
 
 OTA_VALUES = ("vos", "a0", "a1", "a3", "cota_p", "cota_n")
