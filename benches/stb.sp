@@ -149,7 +149,7 @@ let tii = imag(ti)
 alter iinjc acmag = 0
 wrdata stb_cmint_b.dat tvr tvi tir tii
 
-* start each circuit and phase afresh, not from the last one's solution; reset drops options
+* start each circuit and phase afresh, not from the last one's solution; itl1 is set again after reset
 reset
 option itl1=5000
 * phase a: straight
@@ -177,7 +177,7 @@ let tii = imag(ti)
 alter iinjc acmag = 0
 wrdata stb_cmint_a.dat tvr tvi tir tii
 
-* start each circuit and phase afresh, not from the last one's solution; reset drops options
+* start each circuit and phase afresh, not from the last one's solution; itl1 is set again after reset
 reset
 option itl1=5000
 * phase a: straight
@@ -227,7 +227,7 @@ alter iinjp acmag = 0
 alter iinjn acmag = 0
 wrdata stb_cmout_a.dat tvr tvi tir tii
 
-* start each circuit and phase afresh, not from the last one's solution; reset drops options
+* start each circuit and phase afresh, not from the last one's solution; itl1 is set again after reset
 reset
 option itl1=5000
 * phase b: crossed
