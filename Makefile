@@ -8,8 +8,8 @@ CORNER ?= tt
 
 all: test
 
-# clocked bench at one corner: gain, input impedance, supply current
-sim:
+# clocked bench at one corner: gain, input impedance, supply current, chopper-edge spikes
+sim: layout
 	signoff sim signoff/ccia.toml clocked --corner $(CORNER)
 
 # drawn array: build/layout/array.gds from its KLayout script, and its picture doc/array_layout.png
@@ -34,13 +34,13 @@ signoff: layout
 	done; exit $$status
 
 # ripple bench with rst never raised (design review R1); recorded in doc/notes/reset-off.md
-reset-off:
+reset-off: layout
 	signoff sim signoff/ccia.toml ripple_noreset --corner tt
 
 # the shortest benches at the crossings of the specification's ranges, outside sign-off;
 # recorded in doc/crossings.md (skew -0.16 gives 8 mV of OTA offset at ss_cold: ota_skew bench)
 CROSSINGS := ss_hot,ff_low,ss_cold_bcs,ff_hot_wcs
-crossings:
+crossings: layout
 	@status=0; \
 	signoff sim benches/crossings.toml stb clocked clocked20 ripple --corner $(CROSSINGS) -j 3 --out build/crossings/corners || status=1; \
 	signoff sim benches/crossings.toml ripple --corner ss_cold --at=skew=-0.16 --out build/crossings/skew || status=1; \
@@ -48,8 +48,13 @@ crossings:
 	exit $$status
 
 # generates the datasheet's plots (doc/*.png) and its results table in doc/datasheet.md from the
-# last make signoff (build/signoff/ccia); the layout picture comes from make layout-png
-plots:
+# last make signoff (build/signoff/ccia), running the sign-off of ccia first where there is none;
+# the layout picture comes from make layout-png
+build/signoff/ccia/report.json:
+	$(MAKE) layout
+	signoff run signoff/ccia.toml
+
+plots: build/signoff/ccia/report.json
 	$(PYTHON) doc/plots.py build/signoff/ccia
 
 clean:

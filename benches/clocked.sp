@@ -10,25 +10,40 @@ clocked: gain, input impedance and supply current with a 10 mV bridge input
 .include fixture.inc
 
 .param vid=10m
-.param tstop=1m
-.param tfrom=0.5m
+.csparam vid={vid}
 
 .save v(outp) v(outn) v(inp) v(inn) v(clks) i(vip) i(vin) i(vdd) v(xdut.sp) v(xdut.sn)
-.tran 20n {tstop} 0 100n
+
+* The transient and its measures run in the control section, which also writes the waveform
+* for the chopper-edge spikes (spike_post.py); a .tran line beside it would run twice in batch.
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 1m 0 100n
 
 * figures over ten periods after 0.5 ms
-.meas tran vout avg par('v(outp)-v(outn)') from={tfrom} to={tstop}
-.meas tran vpins avg par('v(inp)-v(inn)') from={tfrom} to={tstop}
-.meas tran iinp avg i(vip) from={tfrom} to={tstop}
-.meas tran iinn avg i(vin) from={tfrom} to={tstop}
-.meas tran isupply avg i(vdd) from={tfrom} to={tstop}
-.meas tran iheld avg i(vdd) from=15u to=25u
-.meas tran ripple avg par('(v(outp)-v(outn))*(2*v(clks)/vdd-1)') from={tfrom} to={tstop}
-.meas tran sum_cm find par('(v(xdut.sp)+v(xdut.sn))/2') at=25u
-.meas tran gain param='vout/vid'
-.meas tran zin_mohm param='vpins/((iinp-iinn)/2)/1e6'
-.meas tran idd_ua param='-isupply*1e6'
-.meas tran idd_held_ua param='-iheld*1e6'
-.meas tran chop_amp_mv param='ripple*1e3'
-.meas tran sum_cm_mv param='(sum_cm-0.35)*1e3'
+meas tran voutp avg v(outp) from=0.5m to=1m
+meas tran voutn avg v(outn) from=0.5m to=1m
+meas tran vinp avg v(inp) from=0.5m to=1m
+meas tran vinn avg v(inn) from=0.5m to=1m
+meas tran iinp avg i(vip) from=0.5m to=1m
+meas tran iinn avg i(vin) from=0.5m to=1m
+meas tran isupply avg i(vdd) from=0.5m to=1m
+meas tran iheld avg i(vdd) from=15u to=25u
+meas tran sum_p find v(xdut.sp) at=25u
+meas tran sum_n find v(xdut.sn) at=25u
+let gain = (voutp - voutn) / vid
+let zin_mohm = (vinp - vinn) / ((iinp - iinn) / 2) / 1e6
+let idd_ua = -isupply * 1e6
+let idd_held_ua = -iheld * 1e6
+let sum_cm_mv = ((sum_p + sum_n) / 2 - 0.35) * 1e3
+print gain
+print zin_mohm
+print idd_ua
+print idd_held_ua
+print sum_cm_mv
+
+let vout = v(outp) - v(outn)
+wrdata spike.dat vout v(clks)
+.endc
 .end

@@ -13,23 +13,42 @@ clocked20: gain from a +-20 mV bridge input, two-point, into 5 pF a side
 .param vid=20m
 .param vstep=40m
 .param tstep=1m
-.param tstop=2m
+.csparam vid={vid}
 
-.save v(outp) v(outn) v(vocm)
-.tran 20n {tstop} 0 100n
+.save v(outp) v(outn) v(clks)
 
-* means over ten periods, 0.5 ms after the release and after the step; the common mode
-* against vocm over the same windows
-.meas tran vpos avg par('v(outp)-v(outn)') from=0.5m to=1m
-.meas tran vneg avg par('v(outp)-v(outn)') from=1.5m to=2m
-.meas tran vneg_early avg par('v(outp)-v(outn)') from=1.5m to=1.75m
-.meas tran vneg_late avg par('v(outp)-v(outn)') from=1.75m to=2m
-.meas tran cm_pos avg par('(v(outp)+v(outn))/2-v(vocm)') from=0.5m to=1m
-.meas tran cm_neg avg par('(v(outp)+v(outn))/2-v(vocm)') from=1.5m to=2m
-.meas tran gain param='(vpos-vneg)/(2*vid)'
-.meas tran vout_pos_mv param='vpos*1e3'
-.meas tran vout_neg_mv param='vneg*1e3'
-.meas tran settle_neg_uv param='(vneg_late-vneg_early)*1e6'
-.meas tran cm_pos_mv param='cm_pos*1e3'
-.meas tran cm_neg_mv param='cm_neg*1e3'
+* The transient and its measures run in the control section, which also writes the waveform
+* for the chopper-edge spikes (spike_post.py); a .tran line beside it would run twice in batch.
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 2m 0 100n
+
+* means over ten periods, 0.5 ms after the release and after the step
+meas tran vpos_p avg v(outp) from=0.5m to=1m
+meas tran vpos_n avg v(outn) from=0.5m to=1m
+meas tran vneg_p avg v(outp) from=1.5m to=2m
+meas tran vneg_n avg v(outn) from=1.5m to=2m
+meas tran early_p avg v(outp) from=1.5m to=1.75m
+meas tran early_n avg v(outn) from=1.5m to=1.75m
+meas tran late_p avg v(outp) from=1.75m to=2m
+meas tran late_n avg v(outn) from=1.75m to=2m
+let gain = ((vpos_p - vpos_n) - (vneg_p - vneg_n)) / (2 * vid)
+let vout_pos_mv = (vpos_p - vpos_n) * 1e3
+let vout_neg_mv = (vneg_p - vneg_n) * 1e3
+let settle_neg_uv = ((late_p - late_n) - (early_p - early_n)) * 1e6
+print gain
+print vout_pos_mv
+print vout_neg_mv
+print settle_neg_uv
+
+* output common mode against vocm over the same windows
+let cm_pos_mv = ((vpos_p + vpos_n) / 2 - 0.6) * 1e3
+let cm_neg_mv = ((vneg_p + vneg_n) / 2 - 0.6) * 1e3
+print cm_pos_mv
+print cm_neg_mv
+
+let vout = v(outp) - v(outn)
+wrdata spike.dat vout v(clks)
+.endc
 .end

@@ -39,6 +39,8 @@ PARTS = {"xrbp": "rb", "xrbn": "rb",
          "xarray": "array"}
 IP_PARTS = ("rb", "ota", "rrl", "array")
 BENCH = "bench"
+# devices listed by their folded input-referred noise, largest first
+TOP_DEVICES = 5
 
 # A railed stage has lost its gain and voids the noise: the operating point must sit near its
 # references (outputs at vocm, summing nodes and integrators at vicm), and each feedback node
@@ -227,8 +229,8 @@ def part_of(vector):
     return PARTS[path[1]]
 
 
-def input_referred_parts(names, values):
-    """Frequencies and each part's input-referred density in V^2/Hz at each point."""
+def input_referred_devices(names, values):
+    """Frequencies, the gain, and each device's input-referred density in V^2/Hz at each point."""
     index = {name: number for number, name in reversed(list(enumerate(names)))}
     for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if needed not in index:
@@ -237,11 +239,8 @@ def input_referred_parts(names, values):
     inoise = values[index["inoise_spectrum"]]
     if not np.all(onoise > 0) or not np.all(inoise > 0):
         raise BenchError("a total noise density is not positive")
-    parts = {}
-    for vector in device_totals(names):
-        part = part_of(vector)
-        parts[part] = parts.get(part, 0) + values[index[vector]] ** 2
-    summed = sum(parts.values())
+    devices = {vector: values[index[vector]] ** 2 for vector in device_totals(names)}
+    summed = sum(devices.values())
     # the devices must account for the whole output noise
     if not np.allclose(summed, onoise ** 2, rtol=1e-6, atol=0):
         worst = np.max(np.abs(summed / onoise ** 2 - 1))
@@ -249,12 +248,21 @@ def input_referred_parts(names, values):
     # Held, the ripple loop feeds the output back through Csense, Cint and Gm3 at every
     # frequency, which lowers this gain to about 14.5; the parts ahead of it share it.
     gain = onoise / inoise
-    return values[index["frequency"]], gain, {part: psd / gain ** 2 for part, psd in parts.items()}
+    return values[index["frequency"]], gain, {vector: psd / gain ** 2 for vector, psd in devices.items()}
 
 
-def harmonic_parts(names, values):
-    """Each IP part's input-referred density at the odd harmonics; the held gain at fch."""
-    frequency, gain, parts = input_referred_parts(names, values)
+def input_referred_parts(names, values):
+    """Frequencies, the gain, and each part's input-referred density in V^2/Hz at each point."""
+    frequency, gain, devices = input_referred_devices(names, values)
+    parts = {}
+    for vector, psd in devices.items():
+        part = part_of(vector)
+        parts[part] = parts.get(part, 0) + psd
+    return frequency, gain, parts
+
+
+def harmonic_points(frequency):
+    """The odd harmonics and the index of each one's single point."""
     harmonics = np.arange(1, LAST_HARMONIC + 1, 2)
     picks = []
     for n in harmonics:
@@ -262,10 +270,34 @@ def harmonic_parts(names, values):
         if len(match) != 1:
             raise BenchError(f"no single point at {n} x fch")
         picks.append(match[0])
+    return harmonics, picks
+
+
+def harmonic_parts(names, values):
+    """Each IP part's input-referred density at the odd harmonics; the held gain at fch."""
+    frequency, gain, parts = input_referred_parts(names, values)
+    harmonics, picks = harmonic_points(frequency)
     missing = [part for part in IP_PARTS if part not in parts]
     if missing:
         raise BenchError(f"no devices of part {', '.join(missing)}")
     return harmonics, gain[picks[0]], {part: psd[picks] for part, psd in parts.items()}
+
+
+def device_name(vector):
+    """onoise_n.xdut.xota.xinp.nsg13_lv_pmos -> xota.xinp; a bench element keeps its own name."""
+    path = instance_path(vector)
+    return ".".join(path[1:-1]) if path[0] == "xdut" and len(path) > 2 else ".".join(path)
+
+
+def top_devices(names, values, count=TOP_DEVICES):
+    """The devices of the IP with the largest input-referred noise folded to baseband over the
+    computed harmonics (no tail): [(name, V^2/Hz)], largest first."""
+    frequency, _, devices = input_referred_devices(names, values)
+    harmonics, picks = harmonic_points(frequency)
+    weights = folding.weight(harmonics)
+    folded = [(device_name(vector), float(np.sum(weights * psd[picks])))
+              for vector, psd in devices.items() if part_of(vector) != BENCH]
+    return sorted(folded, key=lambda pair: pair[1], reverse=True)[:count]
 
 
 def write_spectrum(path, names, values):
@@ -309,7 +341,9 @@ def main():
         point = read_values(log, OP_NAMES, "macro")
         progress("operating point " + ", ".join(f"{name} {value:.4f}" for name, value in sorted(point.items())))
         check_operating_point(point)
-        harmonics, gain, parts = harmonic_parts(*read_raw(folder / "noise_harmonics.raw"))
+        harmonic_run = read_raw(folder / "noise_harmonics.raw")
+        harmonics, gain, parts = harmonic_parts(*harmonic_run)
+        top = top_devices(*harmonic_run)
         write_spectrum(folder / "noise_spectrum.csv", *read_raw(folder / "noise_sweep.raw"))
         terms = {part: folding.fold_terms(harmonics, psd) for part, psd in parts.items()}
         folded = {part: sum(pair) for part, pair in terms.items()}
@@ -329,6 +363,9 @@ def main():
                "tail_pct": tail * 100,
                "rhigh_mohm": resistance / 1e6,
                "rhigh_thermal_ratio": ratio}
+    for rank, (device, psd) in enumerate(top, 1):
+        progress(f"device {rank}: {device} {math.sqrt(psd) * 1e9:.4g} nV/rtHz")
+        figures[f"top{rank}_nv"] = math.sqrt(psd) * 1e9
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
 

@@ -333,3 +333,45 @@ def test_railed_or_unfollowed_operating_point_fails(changes):
 def test_trim_pins_of_code_sixteen():
     assert noise_bench.pins(16) == ["vt0 t0 0 0", "vt1 t1 0 0", "vt2 t2 0 0", "vt3 t3 0 0", "vt4 t4 0 {vdd}"]
     assert noise_bench.pins(1)[0] == "vt0 t0 0 {vdd}"
+
+
+# the devices listed by their folded noise
+
+def device_run(sizes):
+    """A made-up run over the odd harmonics: one device a name, each of the given output density,
+    a bench resistor larger than all, and the gain 10."""
+    frequency = 20e3 * np.arange(1, 22)
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"]
+    total = math.sqrt(sum(size ** 2 for size in sizes.values()) + 1e-12)
+    rows = [frequency, np.full(len(frequency), total / 10), np.full(len(frequency), total)]
+    for device, size in sizes.items():
+        names += [f"onoise_{device}", f"onoise_{device}_thermal"]
+        rows += [np.full(len(frequency), size)] * 2
+    names += ["onoise_rtp", "onoise_rtp_thermal"]
+    rows += [np.full(len(frequency), 1e-6)] * 2
+    return names, np.array(rows)
+
+
+DEVICES = {"n.xdut.xota.xinp.nsg13_lv_pmos": 3e-7, "n.xdut.xrrl.xgm3.xpairp.nsg13_lv_pmos": 1e-7,
+           "n.xdut.xrbp.xr1.nr1": 2e-7}
+
+
+@pytest.mark.parametrize("order", [list(DEVICES), list(reversed(DEVICES))])
+def test_top_devices_largest_first_in_either_order(order):
+    top = noise_bench.top_devices(*device_run({device: DEVICES[device] for device in order}))
+    assert [name for name, _ in top] == ["xota.xinp", "xrbp.xr1", "xrrl.xgm3.xpairp"]
+    # white at the output, gain 10: (3e-8)^2 times the weights of harmonics 1..21
+    assert top[0][1] == pytest.approx(9e-16 * float(np.sum(noise.weight(HARMONICS))), rel=1e-9)
+
+
+def test_top_devices_leave_out_the_bench_and_stop_at_the_count():
+    sizes = {f"n.xdut.xota.x{number}.nsg13_lv_pmos": number * 1e-8 for number in range(1, 9)}
+    top = noise_bench.top_devices(*device_run(sizes))
+    assert [name for name, _ in top] == [f"xota.x{number}" for number in (8, 7, 6, 5, 4)]
+
+
+def test_top_devices_off_the_harmonics_fail():
+    names, values = device_run(DEVICES)
+    values[0] = 19e3 * np.arange(1, 22)
+    with pytest.raises(noise_bench.BenchError):
+        noise_bench.top_devices(names, values)
