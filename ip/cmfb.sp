@@ -1,22 +1,31 @@
 * Output common-mode feedback
 .subckt cmfb outp outn vocm cmc nb vdd vss
 
-* sense pairs
-xtlp cmsp nb vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of bdio: 0.5 uA
-xtln cmsn nb vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsenp cmx outp cmsp vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long L: wider linear range, lower CM loop gain
-xrefp cmd vocm cmsp vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsenn cmx outn cmsn vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrefn cmd vocm cmsn vss sg13_lv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* resistive common-mode sense
+* The midpoint is the outputs' mean at any swing, so the pair below sees only the CM error.
+* Each output sees 10 MOhm to the midpoint, 10 to 16 times the second stage's output resistance.
+xrsp1 outp rsp vss rhigh w=0.5u l=1544u ; 5 MOhm at 1360 ohm/sq, two a side: A0 falls 0.4-0.9 dB
+xrsp2 rsp cm vss rhigh w=0.5u l=1544u
+xrsn1 outn rsn vss rhigh w=0.5u l=1544u
+xrsn2 rsn cm vss rhigh w=0.5u l=1544u
+xcsp outp cm cap_cmim w=18.2u l=18.2u ; 0.5 pF: carries the CM above 30 kHz, 0.73 of it at the loop's crossover
+xcsn outn cm cap_cmim w=18.2u l=18.2u
+
+* sense pair: midpoint against vocm
+xtail cms nb vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; two copies of bdio: 1 uA
+xsen cmx cm cms vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; long L: lower CM loop gain
+xref cmd vocm cms vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 
 * mirror into the load replica
 xcmdio cmd cmd vdd vdd sg13_lv_pmos w=16u l=4u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u ; 5:16 to cmmir centres the output CM on vocm
-xcmdum cmx cmx vdd vdd sg13_lv_pmos w=16u l=4u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u ; dummy: equal drain voltage on both sides of the sense pairs
+xcmdum cmx cmx vdd vdd sg13_lv_pmos w=16u l=4u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u ; dummy: equal drain voltage on both sides of the pair
 xcmmir cmc cmd vdd vdd sg13_lv_pmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 
 * wiring
-xwcmsp cmsp vss cparasitic c=2f
-xwcmsn cmsn vss cparasitic c=2f
+xwrsp rsp vss cparasitic c=2f
+xwrsn rsn vss cparasitic c=2f
+xwcm cm vss cparasitic c=5f
+xwcms cms vss cparasitic c=2f
 xwcmd cmd vss cparasitic c=3f
 xwcmx cmx vss cparasitic c=3f
 .ends cmfb
