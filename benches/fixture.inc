@@ -5,6 +5,7 @@
 .param skew=0
 .param rsthigh=1
 .param fch=20k
+.param ibias=2u
 .param vstep=0
 .param tstep=1
 
@@ -20,7 +21,7 @@ vin innb inn pwl(0 0 {tstep} 0 {tstep+1u} {-vstep/2})
 
 * macro supply, bias and references
 vdd vdd 0 {vdd}
-iib ib 0 2u
+iib ib 0 {ibias}
 vocm vocm 0 0.6
 vicm vicm 0 0.35
 

@@ -204,6 +204,56 @@ def noise_table(printed):
     return "\n".join(lines)
 
 
+DEVICE_LINE = re.compile(r"^noise: device (\d+): (\S+) (\S+) nV/rtHz$")
+
+
+def read_devices(path):
+    """The noise bench's device list from its log: [(name, nV/rtHz)], in rank order."""
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing")
+    devices = []
+    for line in path.read_text().splitlines():
+        if not line.startswith("noise: device "):
+            continue
+        match = DEVICE_LINE.match(line)
+        if not match or int(match.group(1)) != len(devices) + 1:
+            raise ResultsError(f"{path}: device line {line!r}")
+        try:
+            devices.append((match.group(2), float(match.group(3))))
+        except ValueError:
+            raise ResultsError(f"{path}: device line {line!r}") from None
+    if not devices:
+        raise ResultsError(f"{path} lists no devices")
+    return devices
+
+
+def device_table(devices):
+    """The largest device contributions at each corner: devices {corner: [(name, nV/rtHz)]}."""
+    count = min(len(devices[corner]) for corner in CORNERS)
+    lines = ["| Rank | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for rank in range(count):
+        cells = [f"{devices[corner][rank][0]} {number(devices[corner][rank][1])}" for corner in CORNERS]
+        lines.append(f"| {rank + 1} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+SPIKE_FIGURES = (("Spike at 10 mV (mV)", "clocked", "spike_mv"),
+                 ("Back within 1 mV after an edge, 10 mV (us)", "clocked", "spike_us"),
+                 ("Spike at +-20 mV (mV)", "clocked20", "spike_mv"),
+                 ("Back within 1 mV after an edge, +-20 mV (us)", "clocked20", "spike_us"),
+                 ("Output common mode minus vocm at +20 mV (mV)", "clocked20", "cm_pos_mv"),
+                 ("Output common mode minus vocm at -20 mV (mV)", "clocked20", "cm_neg_mv"))
+
+
+def edge_table(printed):
+    """Chopper-edge spikes and the output common mode at each corner: printed
+    {bench: {corner: figures}} from the clocked benches' logs and posts."""
+    lines = ["| Figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, bench, name in SPIKE_FIGURES:
+        lines.append(f"| {label} | " + " | ".join(number(printed[bench][c][name]) for c in CORNERS) + " |")
+    return "\n".join(lines)
+
+
 def replace_between_markers(text, block):
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise ResultsError("the datasheet needs exactly one pair of results-table markers")
@@ -322,6 +372,21 @@ def run_name(run):
     return f"signoff run signoff/ccia.toml, commit {commit.stdout.strip()}, {day}"
 
 
+def plot_spikes(run, out, run_name):
+    plt, fig, axis = figure()
+    folder = run / "spec" / "clocked" / "tt"
+    time, vout, clock = ripple_post.read_waveform(folder / "spike.dat")
+    shown = (time >= 0.9e-3) & (time <= 0.95e-3)
+    axis.plot((time[shown] - 0.9e-3) * 1e6, vout[shown] * 1e3, lw=1, label="differential output")
+    axis.plot((time[shown] - 0.9e-3) * 1e6, clock[shown] / clock.max() * 20 + 150, lw=0.8, color="0.6",
+              label="clk (scaled)")
+    axis.set_xlabel("time from 0.9 ms (us)")
+    axis.set_ylabel("output (mV)")
+    axis.set_title("Output around the chopper edges, 10 mV input, tt")
+    axis.legend(fontsize=8)
+    save(plt, fig, out / "edge_spikes.png", run_name)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots and results table from a signoff run")
     parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "ccia"),
@@ -338,13 +403,23 @@ def main():
         rows = read_values(run / "spec" / "values.csv")
         model = {corner: read_printed(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
         noise = {corner: read_printed(run / "spec" / "noise" / corner / "command.log") for corner in CORNERS}
+        devices = {corner: read_devices(run / "spec" / "noise" / corner / "command.log") for corner in CORNERS}
+        edges = {bench: {corner: {**read_printed(run / "spec" / bench / corner / "run.log"),
+                                  **read_printed(run / "spec" / bench / corner / "post.log")}
+                         for corner in CORNERS} for bench in ("clocked", "clocked20")}
         block = "\n\n".join([
             f"Made from `{name}`.", table(config["spec"], rows, own),
             "The model's figures beside the transistor benches' (the model bench and the rows' benches "
             "of the same run; the transistor offset sigma is the row's 3-sigma span over 6):",
             model_table(rows, model),
             "The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rtHz):",
-            noise_table(noise)])
+            noise_table(noise),
+            "The five largest devices, each folded to 100 Hz over the computed harmonics and referred "
+            "to the input (noise bench of the same run, nV/rtHz):",
+            device_table(devices),
+            "Chopper-edge spikes and the output common mode (clocked and clocked20 benches of the same "
+            "run, transistors):",
+            edge_table(edges)])
         datasheet = Path(arguments.datasheet)
         datasheet.write_text(replace_between_markers(datasheet.read_text(), block))
         say(f"wrote the results table into {datasheet.relative_to(ROOT)}")
@@ -352,6 +427,7 @@ def main():
         plot_gain_codes(run, out, name)
         plot_ripple(run, out, name)
         plot_trimmed(run, out, name)
+        plot_spikes(run, out, name)
     except (ResultsError, ripple_post.BadWaveform, OSError, KeyError) as error:
         sys.exit(f"plots: {error}")
 

@@ -113,3 +113,47 @@ def test_printed_figures_read_and_refuse_garbage(tmp_path):
         plots.read_printed(log)
     with pytest.raises(plots.ResultsError):
         plots.read_printed(tmp_path / "missing.log")
+
+
+def test_devices_read_in_rank_order(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("noise: running macro\nnoise: device 1: xota.xinn 21.4 nV/rtHz\n"
+                   "noise: device 2: xrbn.xr1 12.74 nV/rtHz\nvn_nv = 56.7\n")
+    assert plots.read_devices(log) == [("xota.xinn", 21.4), ("xrbn.xr1", 12.74)]
+
+
+@pytest.mark.parametrize("lines", [
+    "noise: device 2: xota.xinn 21.4 nV/rtHz\n",
+    "noise: device 1: xota.xinn fast nV/rtHz\n",
+    "noise: device 1: xota.xinn 21.4\n",
+    "vn_nv = 56.7\n"])
+def test_devices_garbled_out_of_order_or_absent_fail(tmp_path, lines):
+    log = tmp_path / "command.log"
+    log.write_text(lines)
+    with pytest.raises(plots.ResultsError):
+        plots.read_devices(log)
+    with pytest.raises(plots.ResultsError):
+        plots.read_devices(tmp_path / "missing.log")
+
+
+def test_device_table_by_rank_and_corner():
+    devices = {"tt": [("xota.xinn", 21.4), ("xota.xinp", 21.3)],
+               "ss_cold": [("xota.xinp", 18.0), ("xota.xinn", 17.9)],
+               "ff_hot": [("xrbn.xr1", 25.0), ("xota.xinn", 24.0)]}
+    lines = plots.device_table(devices).splitlines()
+    assert lines[2] == "| 1 | xota.xinn 21.4 | xota.xinp 18 | xrbn.xr1 25 |"
+    assert lines[3] == "| 2 | xota.xinp 21.3 | xota.xinn 17.9 | xota.xinn 24 |"
+
+
+def test_edge_table_takes_each_bench_figure():
+    printed = {"clocked": {c: {"spike_mv": 12.0, "spike_us": 0.8} for c in plots.CORNERS},
+               "clocked20": {c: {"spike_mv": 24.0, "spike_us": 1.1, "cm_pos_mv": 3.0, "cm_neg_mv": -2.0}
+                             for c in plots.CORNERS}}
+    printed["clocked20"]["ff_hot"]["spike_mv"] = 30.0
+    lines = plots.edge_table(printed).splitlines()
+    assert lines[2] == "| Spike at 10 mV (mV) | 12 | 12 | 12 |"
+    assert lines[4] == "| Spike at +-20 mV (mV) | 24 | 24 | 30 |"
+    assert lines[7] == "| Output common mode minus vocm at -20 mV (mV) | -2 | -2 | -2 |"
+    del printed["clocked20"]["tt"]["cm_pos_mv"]
+    with pytest.raises(KeyError):
+        plots.edge_table(printed)

@@ -13,6 +13,5 @@ gets a fixed 1 uA from pb. Three faults came up:
   0.5 MHz, near gm2/CL). 6 pF capacitors and long-L (1u/8u) sense devices give 62-72 deg at
   about 220 kHz. The differential loop (beta 1/24) keeps 84-87 deg.
 
-Open point: the sense pairs are nonlinear. With the outputs at 0.6 +- 0.2 V differential
-the CM moves to 0.574 V at tt (0.589 ff_hot, 0.597 ss_cold). A wider-range sense stage (for
-example resistive degeneration) would remove this.
+The sense pairs were later found nonlinear at large outputs and replaced by a resistive
+midpoint and one pair (doc/notes/cmfb-sense.md), which keeps the loop's margin.
