@@ -35,7 +35,7 @@ xgm3 intp intn d1p d1n bias vdd vss rrl_gm3
 .subckt rrl_integrator sum out ref control rst rstb bias vdd vss
 
 * integrating capacitor
-xcint sum out cap_cmim w=57.7u l=57.7u ; 5 pF: 4 fch Cs/Cint = 8000 /s
+xcint sum out cap_cmim w=37.5u l=37.5u ; 2.1 pF: 4 fch Cs/Cint = 19000 /s makes up the low Gm3/gm1
 
 * reset switch
 xresetn sum rst out vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -83,16 +83,22 @@ xwiresense sense vss cparasitic c=3f
 .subckt rrl_gm3 inp inn d1p d1n bias vdd vss
 
 * tail
-xtail tail bias vdd vdd sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 3 uA
+xtail tail bias vdd vdd sg13_lv_pmos w=3.8u l=2u as=1.29p ad=1.29p ps=8.28u pd=8.28u ; 1.8 uA: range 1.8 uA against 1.2 uA for 8 mV of OTA offset
 xwiretail tail vss cparasitic c=5f
 
 * degeneration
-xdegenp tail sourcep vss rppd w=0.5u l=29u ; 15 kOhm plus 1/gm sets Gm3 to 20 uS
-xdegenn tail sourcen vss rppd w=0.5u l=29u
+xdegenp tail sourcep vss rppd w=0.5u l=222u ; 115 kOhm plus 1/gm sets Gm3 to 5.7 uS, Gm3/gm1 0.04: low noise into d1
+xdegenn tail sourcen vss rppd w=0.5u l=222u
 xwiresourcep sourcep vss cparasitic c=3f
 xwiresourcen sourcen vss cparasitic c=3f
 
 * pair
-xpairp d1p inp sourcep tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide: low Vsg leaves 0.27 V on the tail at 1.08 V
+xpairp d1p inp sourcep tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide: low Vsg keeps the tail saturated at 1.08 V; small gate, small leakage into int
 xpairn d1n inn sourcen tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* fixed share of the first stage's load current
+* The OTA's loads sink 1.4 uA a side from this block; the pair carries 0.9 uA of it, so that
+* its degeneration drops only 0.1 V, and these sources the rest.
+xfixedp d1p bias vdd vdd sg13_lv_pmos w=5.8u l=12u as=1.97p ad=1.97p ps=12.28u pd=12.28u ; 0.47 uA; long: low gm and 1/f into d1
+xfixedn d1n bias vdd vdd sg13_lv_pmos w=5.8u l=12u as=1.97p ad=1.97p ps=12.28u pd=12.28u
 .ends rrl_gm3
