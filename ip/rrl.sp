@@ -83,7 +83,7 @@ xwiresense sense vss cparasitic c=3f
 .subckt rrl_gm3 inp inn d1p d1n bias vdd vss
 
 * tail
-xtail tail bias vdd vdd sg13_lv_pmos w=3.8u l=2u as=1.29p ad=1.29p ps=8.28u pd=8.28u ; 1.8 uA: range 1.8 uA against 1.2 uA for 8 mV of OTA offset
+xtail tail bias vdd vdd sg13_lv_pmos w=3.7u l=2u as=1.26p ad=1.26p ps=8.08u pd=8.08u ; 1.75 uA: range 1.75 uA against 1.2 uA for 8 mV of OTA offset
 xwiretail tail vss cparasitic c=5f
 
 * degeneration
@@ -97,8 +97,8 @@ xpairp d1p inp sourcep tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd
 xpairn d1n inn sourcen tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * fixed share of the first stage's load current
-* The OTA's loads sink 1.4 uA a side from this block; the pair carries 0.9 uA of it, so that
+* The OTA's loads sink 1.4 uA a side from this block; the pair carries 0.88 uA of it, so that
 * its degeneration drops only 0.1 V, and these sources the rest.
-xfixedp d1p bias vdd vdd sg13_lv_pmos w=5.8u l=12u as=1.97p ad=1.97p ps=12.28u pd=12.28u ; 0.47 uA; long: low gm and 1/f into d1
-xfixedn d1n bias vdd vdd sg13_lv_pmos w=5.8u l=12u as=1.97p ad=1.97p ps=12.28u pd=12.28u
+xfixedp d1p bias vdd vdd sg13_lv_pmos w=12.8u l=24u as=4.35p ad=4.35p ps=26.28u pd=26.28u ; 0.52 uA; long: low gm and 1/f into d1
+xfixedn d1n bias vdd vdd sg13_lv_pmos w=12.8u l=24u as=4.35p ad=4.35p ps=26.28u pd=26.28u
 .ends rrl_gm3
