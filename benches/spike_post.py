@@ -15,8 +15,9 @@ from ripple_post import BadWaveform, read_waveform
 
 # resampling step: the waveform's own steps crowd at the clock edges and would bias a median
 GRID = 5e-9
-# band around the settled output that a following ADC should sample in
+# band around the end of each half period that a following ADC should sample in
 BAND = 1e-3
+END = 1e-6
 # A spike may start a little before the bench's clock crosses vdd/2 (the choppers switch at
 # their own thresholds, behind 1 kOhm), so each half period is taken from this much before its edge.
 LEAD = 0.1e-6
@@ -42,13 +43,15 @@ def clock_edges(time, clock, threshold):
 
 def spikes(time, vout, clock, vdd, start, stop):
     """Over the whole half periods of the window: the median, the largest excursion from it, the
-    longest time after a clock edge until the output stays within BAND of the median, and the
-    amplitude at the chopping frequency (the mean of the output times the clock as +-1; positive
-    when the output is higher while the clock is high)."""
+    longest time after a clock edge until the output stays within BAND of where that half period
+    ends (its last microsecond), and the amplitude at the chopping frequency (the mean of the
+    output times the clock as +-1; positive when the output is higher while the clock is high)."""
     if time[0] > start or time[-1] < stop:
         raise BadWaveform(f"the run covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
     edges = clock_edges(time, clock, vdd / 2)
     edges = edges[(edges >= start) & (edges <= stop)]
+    # whole periods only, so that the clock spends as long high as low
+    edges = edges[:len(edges) - (len(edges) - 1) % 2]
     if len(edges) < 3:
         raise BadWaveform(f"only {len(edges)} clock edges between {start:g} and {stop:g} s")
     grid = np.arange(edges[0], edges[-1], GRID)
@@ -59,7 +62,9 @@ def spikes(time, vout, clock, vdd, start, stop):
     spike = excursion.max()
     settle = 0.0
     for first, last in zip(edges[:-1], edges[1:]):
-        outside = np.nonzero((grid >= first - LEAD) & (grid < last - LEAD) & (excursion > BAND))[0]
+        half = (grid >= first - LEAD) & (grid < last - LEAD)
+        end = values[half & (grid >= last - LEAD - END)].mean()
+        outside = np.nonzero(half & (np.abs(values - end) > BAND))[0]
         if len(outside):
             settle = max(settle, grid[outside[-1]] + GRID - first)
     return median, spike, settle, np.mean(values * sign)

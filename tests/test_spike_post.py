@@ -103,3 +103,19 @@ def test_largest_chopping_amplitude_is_taken_in_either_order(first, second):
     square = np.where(clock > VDD / 2, size, -size)
     values = spike_post.figures(time, vout + square, clock, VDD, [WINDOW, (1.5e-3, 2e-3)])
     assert values["chop_amp_mv"] == pytest.approx(-4.0, rel=0.01)
+
+
+def test_settling_is_judged_against_each_half_periods_own_end():
+    # a +-2 mV square wave at the chopping frequency under the dips: each half period settles to
+    # its own level, 2 mV from the median, and must not read as never settling
+    time, vout, clock = waveform()
+    square = np.where(clock > VDD / 2, 0.002, -0.002)
+    values = spike_post.figures(time, vout + square, clock, VDD, [WINDOW])
+    assert values["spike_us"] == pytest.approx(0.1 * np.log(40.0), abs=0.05)
+
+
+@pytest.mark.parametrize("window", [(0.5e-3, 1e-3), (0.5e-3, 1.0e-3 + 1e-9), (0.51e-3, 0.99e-3)])
+def test_chopping_amplitude_of_a_steady_output_is_zero_whatever_the_window(window):
+    # a window edge that cuts a period must not turn the output's level into a 20 kHz amplitude
+    values = spike_post.figures(*waveform(dip=0.0), VDD, [window])
+    assert values["chop_amp_mv"] == pytest.approx(0.0, abs=0.05)
