@@ -4,11 +4,11 @@
 * tail
 xtail tail bias vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 16 units of the pb cell: 16 uA
 * input pair
-xinp ap sp tail vdd sg13_lv_pmos w={96u*(1+skew)} l=3u ng=6 as={23.04p*(1+skew)} ad={18.24p*(1+skew)} ps={130.9u*(1+skew)} pd={98.28u*(1+skew)} ; W*L 288 um^2 for 1/f and matching; body at vdd lifts the tail at ff_hot
-xinn an sn tail vdd sg13_lv_pmos w=96u l=3u ng=6 as=23.04p ad=18.24p ps=130.9u pd=98.28u
+xinp ap sp tail vdd sg13_lv_pmos w={288u*(1+skew)} l=1u ng=36 as={54.72p*(1+skew)} ad={54.72p*(1+skew)} ps={317.68u*(1+skew)} pd={301.68u*(1+skew)} ; W*L 288 um^2 for 1/f; L 1 um: weak inversion, gm1 about 230 uS; 8 um fingers, where a width skew acts on W/L; body at vdd lifts the tail at ff_hot
+xinn an sn tail vdd sg13_lv_pmos w=288u l=1u ng=36 as=54.72p ad=54.72p ps=317.68u pd=301.68u
 * pmos cascodes
-xcasp d1p vss ap vdd sg13_lv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u ; gate at vss: its Vsg (body at vdd) places the pair drain
-xcasn d1n vss an vdd sg13_lv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+xcasp d1p vss ap vdd sg13_lv_pmos w=28u l=1u as=9.52p ad=9.52p ps=56.68u pd=56.68u ; gate at vss: its Vsg (body at vdd) places the pair drain; 28 um keeps pair and cascode saturated at ff_hot
+xcasn d1n vss an vdd sg13_lv_pmos w=28u l=1u as=9.52p ad=9.52p ps=56.68u pd=56.68u
 * nmos cascodes
 xncasp d1p vcas xp vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xncasn d1n vcas xn vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
@@ -36,8 +36,14 @@ xsrcn outn bias vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u
 * miller compensation
 xcmp outp millp cap_cmim w=63.2u l=63.2u ; 6 pF: CM loop crossover near 220 kHz
 xcmn outn milln cap_cmim w=63.2u l=63.2u
-xrzp millp g2p vss rppd w=1u l=77u ; about 20 kOhm, above 1/gm2
-xrzn milln g2n vss rppd w=1u l=77u
+xrzp millp g2p vss rppd w=1u l=231u ; about 60 kOhm: its zero sits near the output pole that Cd lowers
+xrzn milln g2n vss rppd w=1u l=231u
+
+* output differential capacitor Cd
+* At each clock edge the outputs recharge the feedback capacitors' outer plates (2 Cfb vout)
+* faster than stage 2 can follow. Cd shares that charge with the loads, which cuts the dip to a third.
+xcdp outp outn cap_cmim w=57.7u l=57.7u ; 5 pF each way, 10 pF in all
+xcdn outn outp cap_cmim w=57.7u l=57.7u
 
 * cascode and tail bias
 xbsrc vcas bias vdd vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.5 uA
