@@ -13,8 +13,8 @@ xcasn d1n vss an vdd sg13_lv_pmos w=28u l=1u as=9.52p ad=9.52p ps=56.68u pd=56.6
 xncasp d1p vcas xp vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xncasn d1n vcas xn vss sg13_lv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * nmos loads
-xloadp xp cmc vss vss sg13_lv_nmos w=16u l=8u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; W*L 128 um^2, strong inversion: low gm and 1/f; 8 x replica
-xloadn xn cmc vss vss sg13_lv_nmos w=16u l=8u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xloadp xp cmc vss vss sg13_lv_nmos w=20u l=10u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; W*L 200 um^2, strong inversion: low gm and 1/f; 8 x replica
+xloadn xn cmc vss vss sg13_lv_nmos w=20u l=10u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 
 * first-stage outputs equalised in reset
 * The array's output switch alone can't hold the outputs against the OTA's own offset in reset
@@ -52,7 +52,7 @@ xbdio nb nb vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ;
 xcmfix cmc bias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fixed 1 uA of the 1.19 uA replica current
 * load replica diode, set by the cmfb block through cmc
 xrepc cmc vcas xr vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrep xr cmc vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one finger of a load
+xrep xr cmc vss vss sg13_lv_nmos w=2.5u l=10u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; one finger of a load
 
 * wiring
 xwtail tail vss cparasitic c=5f

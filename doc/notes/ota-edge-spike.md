@@ -22,5 +22,5 @@ kOhm in place of 20 kOhm.
 
 The clocked bench then gives a dip of 14.7, 17.7 and 13.0 mV at tt, ss_cold and ff_hot (44.1, 41.9
 and 42.1 mV before). The time back within 1 mV grows from 1.2 to 2.0 us at tt. The stb bench gives
-a differential margin of 69.8, 74.9 and 64.5 degrees and an output common-mode margin of 85.2,
-91.6 and 76.6 degrees at tt, ss_cold and ff_hot.
+a differential margin of 69.8, 74.9 and 64.5 degrees and an output common-mode margin of 78.8,
+85.7 and 69.6 degrees at tt, ss_cold and ff_hot.

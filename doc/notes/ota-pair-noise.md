@@ -3,9 +3,11 @@
 The 96u/3u pair ran in moderate inversion (gm/Id about 18 at 8 uA). Its channel noise and the
 loads' noise, referred to the input through gm1, were most of the OTA's 36 nV/rtHz at tt. The
 pair is now 288u/1u with the same gate area. It sits deeper in weak inversion, with gm1 about
-230 uS at tt against 144 uS before. The noise bench gives ota_nv 26.9 nV/rtHz at tt (36.2
-before), 24.4 at ss_cold (33.1) and 33.1 at ff_hot (42.4). gm1 rises, so Gm3/gm1 falls from 0.136
-to 0.087. The ripple loop then settles in 0.175 ms (ripple bench, tt) instead of 0.125 ms.
+230 uS at tt against 144 uS before. The loads went from 16u/8u to 20u/10u (and the replica with
+them), which keeps their overdrive and lowers their 1/f noise. The noise bench gives ota_nv 26.5
+nV/rtHz at tt (36.2 before), 24.0 at ss_cold (33.1) and 32.7 at ff_hot (42.4). The pair alone
+gave 26.9, 24.4 and 33.1. gm1 rises, so Gm3/gm1 falls from 0.136 to 0.087. The ripple loop then
+settles in 0.175 ms (ripple bench, tt and ss_cold) instead of 0.125 ms.
 
 Two failures were met on the way:
 
