@@ -6,7 +6,7 @@ ota_skew: OTA input offset made by the input-pair width skew, loop closed at DC
 .include ../ip/rrl.sp
 
 .param vdd=1.2
-.param skew=0.06
+.param skew=0.08
 
 * supply, bias and references
 vdd vdd 0 {vdd}

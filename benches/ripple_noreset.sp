@@ -10,7 +10,7 @@ ripple_noreset: the ripple bench with rst never raised
 .include fixture.inc
 
 * skew giving at least 2 mV of OTA offset at every corner (DC runs of the OTA)
-.param skew=0.06
+.param skew=0.08
 .param vid=0
 .param rsthigh=0
 

@@ -42,7 +42,7 @@ FCH = 20e3
 LIMIT_PP = 12e-3
 CODE = 16
 # the ripple bench's input-pair width skew
-RIPPLE_SKEW = 0.06
+RIPPLE_SKEW = 0.08
 # bench fixture: rst released at 5 us, first (falling) clock edge at 25 us, 20 us after it
 RESET_RELEASE = 5e-6
 FIRST_EDGE = 20e-6
