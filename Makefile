@@ -38,13 +38,13 @@ reset-off: layout
 	signoff sim signoff/ccia.toml ripple_noreset --corner tt
 
 # the shortest benches at the crossings of the specification's ranges, outside sign-off;
-# recorded in doc/crossings.md (skew -0.16 gives 8 mV of OTA offset at ss_cold: ota_skew bench)
+# recorded in doc/crossings.md (skew -0.23 gives 8 mV of OTA offset at ss_cold: ota_skew bench)
 CROSSINGS := ss_hot,ff_low,ss_cold_bcs,ff_hot_wcs
 crossings: layout
 	@status=0; \
 	signoff sim benches/crossings.toml stb clocked clocked20 ripple --corner $(CROSSINGS) -j 3 --out build/crossings/corners || status=1; \
-	signoff sim benches/crossings.toml ripple --corner ss_cold --at=skew=-0.16 --out build/crossings/skew || status=1; \
-	signoff sim benches/crossings.toml ota_skew --corner ss_cold --at=skew=-0.16,0.06 --out build/crossings/ota_skew || status=1; \
+	signoff sim benches/crossings.toml ripple --corner ss_cold --at=skew=-0.23 --out build/crossings/skew || status=1; \
+	signoff sim benches/crossings.toml ota_skew --corner ss_cold --at=skew=-0.23,0.08 --out build/crossings/ota_skew || status=1; \
 	exit $$status
 
 # generates the datasheet's plots (doc/*.png) and its results table in doc/datasheet.md from the

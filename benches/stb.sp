@@ -108,14 +108,15 @@ iinjc 0 intdrive dc 0 ac 0
 
 * The OTA outputs (rout, at vocm) close their own loop far above this one's crossover, and
 * Gm3's drains (rd1) sit near the first stage's level, 0.44 to 0.47 V. Nothing sets the
-* integrators' difference at DC, so the operating point gets a differential-only 1 nS from
-* their outputs back into their summing nodes, which acts below 32 Hz. Their common-mode loop balances the few pA of
-* gate leakage into the summing nodes itself, as in the clocked circuit; Newton finds that
-* balance only with 100 GOhm across each integrating capacitor, which carries under 0.1 pA.
-gdcp 0 sump intp intn 0.5n
-gdcn 0 sumn intp intn -0.5n
-rintp intp sump 100g
-rintn intn sumn 100g
+* integrators' outputs at DC, and their common-mode loop balances a few pA of gate leakage
+* into the summing nodes, which Newton does not find reliably (it fell back to a transient
+* operating point at ss_cold and at ss_cold with bcs passives). A 1 TH inductor from each
+* output to vicm holds the outputs at vicm for the operating point and is open above 1 Hz
+* (6 TOhm at 1 Hz). The common-mode loop still sinks the summing nodes' leakage through
+* xleakreturn, whose transconductance sets this loop's crossover, and the summing nodes take
+* the few mV that the leakage balance needs.
+lintp intp rvicm 1e12
+lintn intn rvicm 1e12
 
 .control
 set wr_singlescale

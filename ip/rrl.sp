@@ -83,22 +83,16 @@ xwiresense sense vss cparasitic c=3f
 .subckt rrl_gm3 inp inn d1p d1n bias vdd vss
 
 * tail
-xtail tail bias vdd vdd sg13_lv_pmos w=3.7u l=2u as=1.26p ad=1.26p ps=8.08u pd=8.08u ; 1.75 uA: range 1.75 uA against 1.2 uA for 8 mV of OTA offset
+xtail tail bias vdd vdd sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 3 uA: range 3 uA against gm1 x 8 mV = 1.9 uA of OTA offset
 xwiretail tail vss cparasitic c=5f
 
 * degeneration
-xdegenp tail sourcep vss rppd w=0.5u l=222u ; 115 kOhm plus 1/gm sets Gm3 to 5.7 uS, Gm3/gm1 0.04: low noise into d1
-xdegenn tail sourcen vss rppd w=0.5u l=222u
+xdegenp tail sourcep vss rppd w=0.5u l=141u ; 73 kOhm plus 1/gm sets Gm3 to about 9 uS, Gm3/gm1 0.033-0.044: low noise into d1
+xdegenn tail sourcen vss rppd w=0.5u l=141u
 xwiresourcep sourcep vss cparasitic c=3f
 xwiresourcen sourcen vss cparasitic c=3f
 
 * pair
 xpairp d1p inp sourcep tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide: low Vsg keeps the tail saturated at 1.08 V; small gate, small leakage into int
 xpairn d1n inn sourcen tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* fixed share of the first stage's load current
-* The OTA's loads sink 1.4 uA a side from this block; the pair carries 0.88 uA of it, so that
-* its degeneration drops only 0.1 V, and these sources the rest.
-xfixedp d1p bias vdd vdd sg13_lv_pmos w=12.8u l=24u as=4.35p ad=4.35p ps=26.28u pd=26.28u ; 0.52 uA; long: low gm and 1/f into d1
-xfixedn d1n bias vdd vdd sg13_lv_pmos w=12.8u l=24u as=4.35p ad=4.35p ps=26.28u pd=26.28u
 .ends rrl_gm3
