@@ -113,8 +113,8 @@ iinjc 0 intdrive dc 0 ac 0
 * operating point at ss_cold and at ss_cold with bcs passives). A 1 TH inductor from each
 * output to vicm holds the outputs at vicm for the operating point and is open above 1 Hz
 * (6 TOhm at 1 Hz). The common-mode loop still sinks the summing nodes' leakage through
-* xleakreturn, whose transconductance sets this loop's crossover, and the summing nodes take
-* the few mV that the leakage balance needs.
+* xleakreturn, whose transconductance sets this loop's crossover, and the summing nodes settle
+* where that device balances their leakage.
 lintp intp rvicm 1e12
 lintn intn rvicm 1e12
 

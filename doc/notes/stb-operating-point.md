@@ -28,3 +28,24 @@ before it. The bench now gives `.nodeset` levels for the macro's and the copy's 
 (outputs at vocm, summing nodes and integrators near vicm, the first stage's outputs at 0.475 V),
 runs the copy first, and resets the circuit between circuits and phases. Every run then converges
 by Newton, and the margins at the sign-off corners are unchanged to 0.001 degree.
+
+**The copy of the integrators, again.** After the ripple loop's Gm3 was resized, the copy's
+operating point fell back to ngspice's transient one at ss_cold in about half of the variants
+tried, including changes that cannot touch the copy electrically, and it still did at ss with bcs
+passives. Its integrators' common mode rests on a few pA of gate leakage, balanced through 100 GOhm
+across each Cint, which Newton finds only by chance. Three DC paths were tried on the design with
+the new CMFB and ripple loop and the old OTA (stb bench, tt / ss_cold / ff_hot / ss_cold_bcs):
+
+| DC path in the copy | Converges | pm_cmint (deg) | fc_cmint (Hz) |
+|---|---|---|---|
+| 100 GOhm across each Cint, 1 nS differential (before) | not at ss_cold_bcs, by chance at ss_cold | 90.6 / 90.7 / 90.4 / none | 613 / 229 / 2484 / none |
+| noiseless 1 nS from each output into its summing node | yes | no crossover: the path swamps the loop (loop gain 0.18 at DC) | none |
+| 1 TH inductor across each Cint | yes | 90.9 / 101.6 / 87.8 / 101.7 | 83 / 0.6 / 20600 / 0.7 |
+| 1 TH inductor from each output to vicm (kept) | yes | 90.6 / 90.8 / 90.2 / 90.9 | 422 / 38 / 2943 / 47 |
+
+Across Cint the inductor carries the leakage itself, so the leak-return device sits near off and
+the loop reads a different crossover. From the outputs to vicm it holds the outputs for the
+operating point only, and the leak-return device still sinks all of the summing nodes' leakage.
+The crossover then differs from the old bench's by the summing nodes' level, where that
+balance now settles, and the margin is that of one integrator either way. The bench now holds
+the copy's outputs at vicm this way and converges at every sign-off corner and crossing.
