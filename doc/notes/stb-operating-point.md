@@ -33,12 +33,13 @@ by Newton, and the margins at the sign-off corners are unchanged to 0.001 degree
 operating point fell back to ngspice's transient one at ss_cold in about half of the variants
 tried, including changes that cannot touch the copy electrically, and it still did at ss with bcs
 passives. Its integrators' common mode rests on a few pA of gate leakage, balanced through 100 GOhm
-across each Cint, which Newton finds only by chance. Three DC paths were tried on the design with
-the new CMFB and ripple loop and the old OTA (stb bench, tt / ss_cold / ff_hot / ss_cold_bcs):
+across each Cint, which Newton finds only by chance. Three DC paths were tried (stb bench, tt /
+ss_cold / ff_hot / ss_cold_bcs), on the design with the new CMFB and ripple loop and the old OTA,
+except the 1 nS path, which was tried at ss_cold_bcs on the signed-off design:
 
 | DC path in the copy | Converges | pm_cmint (deg) | fc_cmint (Hz) |
 |---|---|---|---|
-| 100 GOhm across each Cint, 1 nS differential (before) | not at ss_cold_bcs, by chance at ss_cold | 90.6 / 90.7 / 90.4 / none | 613 / 229 / 2484 / none |
+| 100 GOhm across each Cint, 1 nS differential (before) | by chance at ss_cold; not at ss_cold_bcs on the signed-off design | 90.6 / 90.7 / 90.4 / none | 613 / 229 / 2484 / none |
 | noiseless 1 nS from each output into its summing node | yes | no crossover: the path swamps the loop (loop gain 0.18 at DC) | none |
 | 1 TH inductor across each Cint | yes | 90.9 / 101.6 / 87.8 / 101.7 | 83 / 0.6 / 20600 / 0.7 |
 | 1 TH inductor from each output to vicm (kept) | yes | 90.6 / 90.8 / 90.2 / 90.9 | 422 / 38 / 2943 / 47 |
