@@ -5,8 +5,9 @@ The plan was reviewed before design work started, from the specification and the
 Each finding below gives the failing case, how severe it is, the fix carried into the design
 (or the reason for none), and the sign-off row or recorded run that covers it. Findings R1 to R9
 come from the first review of the plan, S1 to S3 from a second one, and C1 to C5 from the review
-of the first cut, which read its netlists and ran its benches. M1 and M2 were found while the
-Python model was built, and the change that M1 brought was reviewed in the same way: that review
+of the first cut, which read its netlists and ran its benches. D1 to D5 come from the
+review of the signed-off design, which ran it whole and probed it at conditions that no row
+named. M1 and M2 were found while the Python model was built, and the change that M1 brought was reviewed in the same way: that review
 found no electrical fault and asked for the records that M1's row and ``doc/crossings.md`` now
 give.
 
@@ -167,3 +168,49 @@ give.
        charges and starts from the output that the reset leaves.
      - The model bench's ``rrl_*`` figures against the ripple bench's rows, in the datasheet;
        ``doc/notes/ripple-model-form.md``
+   * - D1
+     - A fresh clone's ``make sim`` stopped with "there is no file build/layout/array.gds": only
+       ``make layout`` and ``make test`` drew the array, and ``make crossings`` had the same gap.
+     - A new user's first command fails
+     - Every make target that simulates the array depends on ``layout``, and ``make plots`` runs
+       the sign-off of ccia first where there is no run to read.
+     - A fresh clone running ``make sim``, then ``make test``, recorded with each full CI run
+   * - D2
+     - Noise was 56.7 nV/rtHz at tt and 70.5 at ff_hot against 100: the ripple loop ran eight times
+       faster than its row needs and cost 28 nV, and the input pair ran in moderate inversion.
+     - Margin thinner than the design needs
+     - Ripple loop at Gm3/gm1 0.033 to 0.044 with 2.1 pF integrating capacitors and Gm3's tail
+       kept at 3 uA for 8 mV of correction range; input pair 288u/1u in weak inversion at the same
+       gate area; loads 20u/10u. Noise 43.8, 37.2 and 57.4 nV/rtHz at tt, ss_cold and ff_hot on
+       41.6 uA at tt. The bias resistors are left as they are.
+     - Rows noise_tt_margin (45 at tt) and noise_margin (60 at every corner) of the project's
+       own; the noise bench's five largest devices; ``doc/notes/noise-margin.md``
+   * - D3
+     - At +-20 mV of input the output common mode sat 44 mV (tt) and 82 mV (ss_cold) above vocm,
+       because the CMFB's small-overdrive sense pairs left their linear range.
+     - Eats output headroom at the low supply
+     - The CMFB senses the outputs' mean on a midpoint of two 10 MOhm rhigh resistors with 0.5 pF
+       across each, and one pair compares it with vocm; the replica mirror is 5:17. The common
+       mode now sits within 4 mV of vocm at every corner.
+     - Rows output_cm_pos and output_cm_neg of the project's own (``clocked20``, +-50 mV);
+       ``doc/notes/cmfb-sense.md``; later the drawn CMFB's row cmfb_cm_error
+   * - D4
+     - With 10 mV of input the output dipped by 44 mV at every clock edge. The cause was not the
+       re-slew of d1 that the review expected: at each edge CH3 swaps the feedback capacitors'
+       outer plates, so each output supplies about Cfb times vout within the clock edge, which
+       only its 5 pF load can do, and the summing nodes get a short kick. A copy of the bench with
+       10 pF loads gave a dip of 25.9 mV.
+     - A following ADC that samples near an edge reads low
+     - 5 pF each way between the outputs (10 pF differential) and a 60 kOhm zero resistor: the
+       dip is 14.2, 16.9 and 12.6 mV at tt, ss_cold and ff_hot. The datasheet gives the dip, its
+       duration and the sampling window.
+     - Row edge_spike of the project's own (``clocked.spike_mv``, 20 mV); ``clocked20`` prints
+       the same at +-20 mV; ``doc/notes/ota-edge-spike.md``
+   * - D5
+     - The stb bench found no operating point for its copy of the ripple loop at ss_cold with
+       bcs passives, and after the ripple loop's change it found one at ss_cold only by chance.
+     - A margin missing at one crossing, and a bench that could fail at random
+     - The copy's integrator outputs are held at vicm for the operating point by 1 TH inductors,
+       open above 1 Hz; the leak-return device still balances the summing nodes' leakage.
+     - Rows pm_cm_a and pm_cm_b; ``make crossings`` (``doc/crossings.md``);
+       ``doc/notes/stb-operating-point.md``
