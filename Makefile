@@ -10,7 +10,7 @@ all: test
 
 # clocked bench at one corner: gain, input impedance, supply current, chopper-edge spikes
 sim: layout
-	signoff sim signoff/ccia.toml clocked --corner $(CORNER)
+	signoff sim signoff/ccia.toml clocked --corner $(CORNER) --out build/sim
 
 # drawn array: build/layout/array.gds from its KLayout script, and its picture doc/array_layout.png
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -35,7 +35,7 @@ signoff: layout
 
 # ripple bench with rst never raised (design review R1); recorded in doc/notes/reset-off.md
 reset-off: layout
-	signoff sim signoff/ccia.toml ripple_noreset --corner tt
+	signoff sim signoff/ccia.toml ripple_noreset --corner tt --out build/reset-off
 
 # the shortest benches at the crossings of the specification's ranges, outside sign-off;
 # recorded in doc/crossings.md (skew -0.23 gives 8 mV of OTA offset at ss_cold: ota_skew bench)
