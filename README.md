@@ -34,9 +34,9 @@ from its extracted layout.
 |---|---|---|
 | `ccia` | `ip/ccia.sp` | Top level: the blocks below and the two 30 MOhm bias resistors |
 | `array` | `ip/array.sp`, `layout/array.py` | CH1, Cin, CH3, Cfb0, the two trim banks, trim switches, reset switches; drawn |
-| `ota` | `ip/ota.sp` | Cascoded PMOS-input first stage, CH2, NMOS common-source second stage, Miller capacitors, a reset gate across the first stage's outputs |
-| `cmfb` | `ip/cmfb.sp` | Output common-mode feedback into the OTA's load line |
-| `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop, Gm3 |
+| `ota` | `ip/ota.sp` | Cascoded PMOS-input first stage in weak inversion, CH2, NMOS common-source second stage, Miller capacitors, 10 pF between the outputs, a reset gate across the first stage's outputs |
+| `cmfb` | `ip/cmfb.sp` | Output common-mode feedback: the outputs' mean on a midpoint of two 10 MOhm resistors, one pair against vocm, into the OTA's load line |
+| `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop, a degenerated Gm3 |
 | `bias` | `ip/bias.sp` | Reference diode on the ib pin and its filtered copy pb |
 | `chop` | `ip/chop.sp` | Transmission-gate chopper of the OTA and the ripple loop, sized by its parent |
 | `rbias` | `ip/rbias.sp` | 30 MOhm of rhigh in six pieces |
@@ -123,10 +123,10 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 | `make test` | Unit tests, the array's layout, then `signoff run` on every configuration in `signoff/` (the test command) |
 | `make layout` | Draws the array into `build/layout/array.gds` |
 | `make layout-png` | Writes the picture `doc/array_layout.png` from the layout |
-| `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current |
-| `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI |
+| `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current, chopper-edge spike; draws the array first |
+| `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI; draws the array first |
 | `make reset-off` | The ripple bench with rst never raised, at tt |
-| `make plots` | Generates the datasheet's plots and its results tables from the last `make signoff` |
+| `make plots` | Generates the datasheet's plots and its results tables from the last `make signoff`, running the sign-off of ccia first where there is none |
 | `signoff sim signoff/ccia.toml BENCH --corner tt` | One bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took and prints
@@ -136,14 +136,14 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took 
 
 | Bench | Kind | Prints |
 |---|---|---|
-| `clocked` | deck | gain, zin_mohm, idd_ua, idd_held_ua (clocks held), chop_amp_mv (output at 20 kHz), sum_cm_mv (summing nodes' mean minus vicm at 25 us) |
-| `clocked20` | deck | gain from +20 mV then -20 mV in one transient, the two outputs |
+| `clocked` | deck and `benches/spike_post.py` | gain, zin_mohm, idd_ua, idd_held_ua (clocks held), sum_cm_mv (summing nodes' mean minus vicm at 25 us); from the waveform over 0.5 to 1 ms: spike_mv (largest excursion of the differential output from its median), spike_us (longest time after a clock edge until the output stays within 1 mV of where that half period ends), chop_amp_mv (output at 20 kHz) |
+| `clocked20` | deck and `benches/spike_post.py` | gain from +20 mV then -20 mV in one transient, the two outputs, cm_pos_mv and cm_neg_mv (the outputs' mean minus vocm over each window), and the spike figures of each window |
 | `offset` | deck | vos_uv, the mean output over ten periods after 0.5 ms divided by 20 |
 | `ripple` | deck and `benches/ripple_post.py` | settle_ms, ripple_pp_mv, drift_mv_per_ms, overshoot_pct |
 | `stb` | deck and `benches/stb_post.py` | pm_dm_a/b, pm_cmout_a/b, pm_cmint_a/b, pm_cm_a/b (the lesser common-mode loop) and the crossovers |
 | `trim` | command `benches/trim.py` | gain_production, code, gain (one transient from +10 to -10 mV at each step) |
 | `model` | command `benches/model.py` | the block values at the corner; gain16 (model) against gain16_transistors (code 16, two-point from +-10 mV, simulated by the same bench) and gain_err_pct; trim_misses over 2000 draws; the ripple model's rrl_* figures; the offset model's offset_* figures |
-| `noise` | command `benches/noise.py` | vn_nv and its parts rb_nv, ota_nv, rrl_nv, array_nv (`.noise` with the choppers held at 20 kHz and its odd harmonics to 420 kHz, each part folded by `model/noise.py`), bench_nv (bridge arms, left out), rhigh_thermal_ratio (one bias-resistor piece against 4kT/R; the bench fails outside 0.95 to 1.05) |
+| `noise` | command `benches/noise.py` | vn_nv and its parts rb_nv, ota_nv, rrl_nv, array_nv (`.noise` with the choppers held at 20 kHz and its odd harmonics to 420 kHz, each part folded by `model/noise.py`), bench_nv (bridge arms, left out), rhigh_thermal_ratio (one bias-resistor piece against 4kT/R; the bench fails outside 0.95 to 1.05), top1_nv to top5_nv (the five largest devices, folded and input-referred, named in its log) |
 | `array_ratio` | deck, in `signoff/array.toml` | ratio, Cin over Cfb at code 16 through the held choppers |
 | `ota_skew` | deck | vos_mv of the OTA at the ripple bench's skew |
 | `ripple_noreset` | deck and `benches/ripple_post.py` | the ripple figures with rst never raised |
@@ -157,12 +157,12 @@ common-mode loop on a copy of the ripple loop's blocks, and reads each margin at
 
 ## Open items
 
-Every row of the specification is met at every corner, and each of the three planted faults (a
-Cin unit wired to the other side in the layout, the bias resistors a tenth as long, the Miller
-capacitors a tenth of their side) is caught by its row. Only the capacitor array is drawn.
-`signoff/pending` holds one item, outside sign-off: at the crossing of slow transistors with fast
-passives at 1.08 V and 0 C, the stb bench finds no DC operating point for its copy of the ripple
-loop in one chopper phase, so that crossing's margins are not recorded; three attempts are in
-`doc/crossings.md`. The design review and
+Every row of the specification and every row of the project's own is met at every corner, and
+each of the three planted faults (a Cin unit wired to the other side in the layout, the bias
+resistors a tenth as long, the Miller capacitors a tenth of their side) is caught by its row. Only
+the capacitor array is drawn. `signoff/pending` holds the rows of the six configurations whose
+blocks are not drawn yet (ota, cmfb, bias, rrl, rbias and the macro); their limits are in the
+project's copy of the lock, and no configuration includes them yet. The reset is required: with
+rst never raised the ripple loop does not settle (`doc/notes/reset-off.md`). The design review and
 what covers each finding are in `doc/design_review.rst`; design failures met on the way are in
 `doc/notes/`.

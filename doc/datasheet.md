@@ -56,7 +56,8 @@ vicm.
 While rst is high, the summing nodes are tied to vicm and to each other, Cin holds no
 differential charge, the outputs and the OTA's first-stage outputs are shorted together, and the
 ripple loop's integrators are cleared. Release rst before the first clock edge. The ripple loop
-then settles within 0.13 ms.
+then settles within 0.18 ms. The reset is required: without it the ripple loop's integrators start
+railed and the loop does not settle (see Limitations).
 
 ## Characteristics
 
@@ -117,11 +118,50 @@ The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rt
 | Total | 56.748 | 49.581 | 70.511 |
 <!-- end of results table -->
 
+## Chopper edges and the sampling window
+
+At each clock edge the feedback chopper CH3 swaps the outer plates of the feedback capacitors, so
+each output must supply about Cfb times its own voltage within the clock edge. The OTA carries
+5 pF each way between its outputs (10 pF in all), which shares that charge with the loads. The
+differential output still dips towards zero at every edge, by the spike in the table above, and
+is back within 1 mV of where the half period ends after the time given there (at most 2.4 us over
+the corners, 3.1 us at the crossings in `doc/crossings.md`). A following ADC should sample the
+output in the last 20 us of each 25 us half period, that is from 5 us after a clock edge until
+the next edge. Averaged over a whole period the dips cost no gain that the rows do not already
+include.
+
+![Output around the chopper edges](edge_spikes.png)
+
+The differential output around two clock edges at tt with 10 mV of input (clocked bench of the
+run named under Characteristics).
+
+## Supply current and the bias current
+
+Every current in the macro is a copy of the current drawn out of ib, so the supply current scales
+with it. The clocked bench at tt (`signoff sim signoff/ccia.toml clocked --corner tt
+--at=ibias=1.6u,2u,2.4u`, schematic with the array extracted, commit 921d4a6) gives:
+
+| ib | Supply current | Gain at 10 mV | Spike at 10 mV |
+|---|---|---|---|
+| 1.6 uA | 33.3 uA | 19.999 | 13.2 mV |
+| 2.0 uA | 41.6 uA | 19.997 | 14.2 mV |
+| 2.4 uA | 49.8 uA | 19.992 | 15.3 mV |
+
+The specification's 50 uA holds for ib up to 2.4 uA at tt.
+
+## Noise
+
 The input noise is an estimate. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the noise bench runs `.noise` on the macro with the choppers held,
 at 20 kHz and its odd harmonics up to 420 kHz, refers each part to the input and folds it to
 100 Hz with the chopper's weights 8/(pi^2 n^2). In the same run, one piece of the bias resistor
 alone must give the thermal noise of its DC resistance.
+
+The tables under Characteristics give the noise by part and the five largest devices. Most of it
+comes from the bias resistors, whose pieces nearest the summing nodes count most, and from the
+input pair. The pair (288u/1u a device, in weak inversion) adds its flicker noise at 20 kHz, its
+channel noise and its gate-tunnelling current. The ripple loop adds little, because its Gm3
+reaches the first stage's outputs at only 0.033 to 0.044 of the input pair's transconductance.
 
 ## Model against transistors
 
@@ -204,9 +244,11 @@ bias and the bias resistors are simulated from their schematics with estimated w
 The offset row rests on 20 mismatch samples a corner and the trimmed gain on 5, with fixed
 seeds. The crossings of the specification's ranges that the sign-off corners leave out (slow and
 hot, fast at 1.08 V, passives against transistors, 8 mV of OTA offset) are run once outside
-sign-off and recorded in `doc/crossings.md`. Every limited figure meets its limit there, except
-that at slow transistors with fast passives (1.08 V, 0 C) the stability bench finds no operating
-point for its copy of the ripple loop in one chopper phase, so that crossing has no margin
-recorded.
+sign-off and recorded in `doc/crossings.md`. Every limited figure meets its limit there.
+
+The reset is required. With rst never raised, the operating point leaves the ripple loop's
+integrators railed high, where their common-mode loop cannot pull them down and Gm3 gives almost
+no correction, so the output's chopped offset decays only slowly (108 mV of square wave left after
+1.8 ms at tt, `make reset-off`, recorded in `doc/notes/reset-off.md`).
 
 An on-chip trim search may follow in a later revision.
