@@ -139,7 +139,7 @@ run named under Characteristics).
 
 Every current in the macro is a copy of the current drawn out of ib, so the supply current scales
 with it. The clocked bench at tt (`signoff sim signoff/ccia.toml clocked --corner tt
---at=ibias=1.6u,2u,2.4u`, schematic with the array extracted, commit 921d4a6) gives:
+--at=ibias=1.6u,2u,2.4u`, schematic with the array extracted, commit d0647cd) gives:
 
 | ib | Supply current | Gain at 10 mV | Spike at 10 mV |
 |---|---|---|---|
