@@ -26,6 +26,8 @@ END = "<!-- end of results table -->"
 # where each row's figure comes from
 SOURCES = {
     "noise": "model: .noise of the blocks at 20 kHz and its odd harmonics, folded",
+    "noise_tt_margin": "model: .noise of the blocks at 20 kHz and its odd harmonics, folded",
+    "noise_margin": "model: .noise of the blocks at 20 kHz and its odd harmonics, folded",
     "model_gain": "model against transistors",
     "trim_choice": "model, 2000 draws",
 }
@@ -380,6 +382,9 @@ def plot_spikes(run, out, run_name):
     axis.plot((time[shown] - 0.9e-3) * 1e6, vout[shown] * 1e3, lw=1, label="differential output")
     axis.plot((time[shown] - 0.9e-3) * 1e6, clock[shown] / clock.max() * 20 + 150, lw=0.8, color="0.6",
               label="clk (scaled)")
+    # the datasheet's sampling window: from 5 us after each edge to the next edge
+    for start in (5, 30):
+        axis.axvspan(start, start + 20, color="g", alpha=0.08, label="sampling window" if start == 5 else None)
     axis.set_xlabel("time from 0.9 ms (us)")
     axis.set_ylabel("output (mV)")
     axis.set_title("Output around the chopper edges, 10 mV input, tt")

@@ -71,51 +71,77 @@ held. Model rows come from the Python model, whose every parameter comes from bl
 that its bench runs at the same corner.
 
 <!-- results table: written by doc/plots.py (make plots); do not edit by hand -->
-Made from `signoff run signoff/ccia.toml, commit 1b0f15c, 2026-12-22`.
+Made from `signoff run signoff/ccia.toml, commit aa27ed7, 2026-12-22`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|
-| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.995 |  |  | 19.995 | transistors: schematic, array extracted |
-| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.995 | 19.982 | 19.994 | 19.982 | transistors: schematic, array extracted |
-| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.977 to 19.994 | 19.965 to 19.979 | 19.979 to 19.994 | 19.965 | transistors: schematic, array extracted |
-| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.977 to 19.994 | 19.965 to 19.979 | 19.979 to 19.994 | 19.965 | transistors: schematic, array extracted |
-| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -11.7 to 10.719 | -10.386 to 9.5227 | -16.891 to 14.616 | -16.891 | transistors: schematic, array extracted |
-| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.12501 | 0.12501 | 0.12501 | 0.12501 | transistors: schematic, array extracted |
-| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 3.0254 | 1.3763 | 7.4301 | 7.4301 | transistors: schematic, array extracted |
-| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.2081 | 1.3369 | 1.1983 | 1.3369 | transistors: schematic, array extracted |
-| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0016309 | 0.0017451 | 0.00072556 | 0.0017451 | transistors: schematic, array extracted |
-| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8361 | 2.6058 | 3.1038 | 2.6058 | transistors: schematic, array extracted |
-| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 56.748 | 49.581 | 70.511 | 70.511 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 74.655 | 77.217 | 71.801 | 71.801 | transistors: schematic, array extracted |
-| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 74.618 | 77.183 | 71.761 | 71.761 | transistors: schematic, array extracted |
-| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 67.311 | 71.459 | 61.646 | 61.646 | transistors: schematic, array extracted |
-| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 67.311 | 71.459 | 61.646 | 61.646 | transistors: schematic, array extracted |
-| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.519 |  |  | 41.519 | transistors: schematic, array extracted |
-| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.020795 | 0.10764 | 0.052966 | 0.10764 | model against transistors |
+| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.997 |  |  | 19.997 | transistors: schematic, array extracted |
+| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.997 | 19.991 | 19.983 | 19.983 | transistors: schematic, array extracted |
+| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.978 to 19.995 | 19.971 to 19.988 | 19.968 to 19.983 | 19.968 | transistors: schematic, array extracted |
+| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.978 to 19.995 | 19.971 to 19.988 | 19.968 to 19.983 | 19.968 | transistors: schematic, array extracted |
+| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -6.9222 to 6.357 | -5.8813 to 4.7979 | -12.092 to 11.43 | -12.092 | transistors: schematic, array extracted |
+| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.175 | 0.175 | 0.12501 | 0.175 | transistors: schematic, array extracted |
+| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.9038 | 0.29727 | 6.5354 | 6.5354 | transistors: schematic, array extracted |
+| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.362 | 1.618 | 1.3222 | 1.618 | transistors: schematic, array extracted |
+| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0042917 | 0.0043672 | 0.00050818 | 0.0043672 | transistors: schematic, array extracted |
+| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8341 | 2.6014 | 3.1051 | 2.6014 | transistors: schematic, array extracted |
+| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.759 | 37.227 | 57.448 | 57.448 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.891 | 79.145 | 68.157 | 68.157 | transistors: schematic, array extracted |
+| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.859 | 79.113 | 68.126 | 68.126 | transistors: schematic, array extracted |
+| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 81.596 | 87.957 | 71.786 | 71.786 | transistors: schematic, array extracted |
+| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 81.596 | 87.957 | 71.786 | 71.786 | transistors: schematic, array extracted |
+| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.594 |  |  | 41.594 | transistors: schematic, array extracted |
+| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079773 | 0.13726 | 0.046564 | 0.13726 | model against transistors |
 | Model mismatch draws where the production trim picks a code other than the one that minimises the gain error (model) | at most 0 | 0 | 0 | 0 | 0 | model, 2000 draws |
-| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.26834 | 0.05532 | 0.9746 | 0.9746 | transistors: schematic, array extracted |
-| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.995 | 19.978 | 19.995 | 19.978 | transistors: schematic, array extracted |
+| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.1272 | -0.11685 | 0.84765 | 0.84765 | transistors: schematic, array extracted |
+| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.998 | 19.992 | 19.984 | 19.984 | transistors: schematic, array extracted |
+| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -1.991 | 3.3758 | -0.28995 | 3.3758 | transistors: schematic, array extracted |
+| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -1.7939 | 3.5347 | -0.1481 | 3.5347 | transistors: schematic, array extracted |
+| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 14.216 | 16.941 | 12.558 | 16.941 | transistors: schematic, array extracted |
+| Input-referred noise at 100 Hz, design target at the typical corner: .noise folded by the model (model) | at most 45 nV/rtHz | 43.759 |  |  | 43.759 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.759 | 37.227 | 57.448 | 57.448 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
 
 The model's figures beside the transistor benches' (the model bench and the rows' benches of the same run; the transistor offset sigma is the row's 3-sigma span over 6):
 
 | Figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| Gain at code 16, 10 mV, two-point | 20.001 | 19.997 | 20.005 | 19.983 | 19.988 | 19.999 |
-| Ripple loop settling (ms) | 0.125 | 0.12501 | 0.125 | 0.12501 | 0.125 | 0.12501 |
-| Reversed ripple (%) | 0.42684 | 3.0254 | 0.10319 | 1.3763 | 1.6377 | 7.4301 |
-| Output ripple, 1 to 2 ms (mVpp) | 0.30846 | 1.2081 | 0.28026 | 1.3369 | 0.3577 | 1.1983 |
-| Input offset, mean (uV) | 0 | -0.49057 | 0 | -0.43148 | 0 | -1.1377 |
-| Input offset, sigma (uV) | 3.8939 | 3.7364 | 3.4224 | 3.3181 | 5.6085 | 5.2511 |
+| Gain at code 16, 10 mV, two-point | 20.013 | 19.997 | 20.018 | 19.99 | 19.995 | 19.986 |
+| Ripple loop settling (ms) | 0.175 | 0.175 | 0.175 | 0.175 | 0.175 | 0.12501 |
+| Reversed ripple (%) | 0 | 1.9038 | 0 | 0.29727 | 1.2877 | 6.5354 |
+| Output ripple, 1 to 2 ms (mVpp) | 1.2719 | 1.362 | 1.2657 | 1.618 | 1.3006 | 1.3222 |
+| Input offset, mean (uV) | 0 | -0.2826 | 0 | -0.5417 | 0 | -0.33109 |
+| Input offset, sigma (uV) | 1.9779 | 2.2132 | 1.5745 | 1.7799 | 4.0257 | 3.9203 |
 
 The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rtHz):
 
 | Part | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Bias resistors | 33.205 | 26.414 | 45.506 |
-| OTA, CMFB and bias | 36.167 | 33.073 | 42.356 |
-| Ripple loop | 27.774 | 24.573 | 32.725 |
-| Array switches | 6.1908 | 7.9329 | 6.0086 |
-| Total | 56.748 | 49.581 | 70.511 |
+| OTA, CMFB and bias | 26.527 | 24.038 | 32.722 |
+| Ripple loop | 8.3821 | 6.8834 | 11.073 |
+| Array switches | 6.1905 | 7.933 | 6.0089 |
+| Total | 43.759 | 37.227 | 57.448 |
+
+The five largest devices, each folded to 100 Hz over the computed harmonics and referred to the input (noise bench of the same run, nV/rtHz):
+
+| Rank | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | xota.xinn 17.02 | xota.xinn 15.39 | xota.xinn 21.32 |
+| 2 | xota.xinp 17.02 | xota.xinp 15.39 | xota.xinp 21.32 |
+| 3 | xrbn.xr1 12.74 | xrbn.xr1 11.09 | xrbn.xr1 15.66 |
+| 4 | xrbp.xr1 12.74 | xrbp.xr1 11.09 | xrbp.xr1 15.66 |
+| 5 | xrbn.xr2 10.4 | xrbn.xr2 8.527 | xrbn.xr2 13.77 |
+
+Chopper-edge spikes and the output common mode (clocked and clocked20 benches of the same run, transistors):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Spike at 10 mV (mV) | 14.216 | 16.941 | 12.558 |
+| Back within 1 mV after an edge, 10 mV (us) | 1.74 | 0.97 | 1.93 |
+| Spike at +-20 mV (mV) | 28.419 | 32.878 | 25.757 |
+| Back within 1 mV after an edge, +-20 mV (us) | 2.42 | 2.29 | 2.43 |
+| Output common mode minus vocm at +20 mV (mV) | -1.991 | 3.3758 | -0.28995 |
+| Output common mode minus vocm at -20 mV (mV) | -1.7939 | 3.5347 | -0.1481 |
 <!-- end of results table -->
 
 ## Chopper edges and the sampling window
@@ -172,13 +198,14 @@ integrator gain, the bias resistor, and the output that the reset leaves. Its ga
 G = (Cin/Cfb)/(1 + (C_T/Cfb)/A0). The second table under Characteristics puts its figures beside
 the transistor benches' of the same run.
 
-The gain agrees within 0.11 % at every corner, the row model_gain. The ripple model settles as
-the transistors do, in one 0.125 ms step, but it gives less reversed ripple (0.1 to 1.6 % against
-1.4 to 7.4 %) and a quarter of the late ripple: the transistors' late ripple is mostly glitches at
+The gain agrees within 0.14 % at every corner, the row model_gain. The ripple model settles in
+0.175 ms at every corner, as the transistors do at tt and ss_cold (0.125 ms at ff_hot), and its
+late ripple lies within 22 % of theirs. It gives less reversed ripple (0 to 1.3 % against 0.3 to
+6.5 %): the transistors' reversed ripple and part of their late ripple come from the glitches at
 the clock edges, which the model leaves out. The offset model puts almost all of the offset in
-the second stage's mismatch over the first stage's gain A1 (376 to 572), and its sigma lies within
-7 % of the one from 20 transistor samples, whose standard error is about 16 %. Its mean is zero,
-as it has no systematic term.
+the second stage's mismatch over the first stage's gain A1 (495 to 1189), and its sigma lies
+within 11 % of the one from 20 transistor samples, whose standard error is about 16 %. Its mean
+is zero, as it has no systematic term.
 
 ## Production trim
 
