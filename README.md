@@ -72,43 +72,51 @@ quantisation is +-0.25 % of gain.
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives every row at each corner with its source, the model
-beside the transistors, the noise by part, the production trim step by step and the main curves.
-The table below repeats the worst figure of each row from the same run, `make signoff` at commit
-1b0f15c: the array extracted from its drawn layout, the other blocks from their schematics, at
-tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives
-bcs). Both configurations end in SIGNOFF PASS, and both planted circuit faults are caught.
+beside the transistors, the noise by part and its largest devices, the chopper-edge spikes, the
+production trim step by step and the main curves. The table below repeats the worst figure of
+each row from the same run, `make signoff` at commit aa27ed7: the array extracted from its drawn
+layout, the other blocks from their schematics, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
+passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Both configurations end in SIGNOFF
+PASS, and both planted circuit faults are caught.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.982 | ss_cold | transistors |
-| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.978 | ss_cold | transistors |
-| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.965 | ss_cold | transistors, 5 samples a corner |
-| Gain after trim, stretch | 19.94 to 20.06 | 19.965 | ss_cold | transistors, 5 samples a corner |
-| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -16.9 uV | ff_hot | transistors, 20 samples a corner |
-| Ripple loop settling, 2 mV OTA offset | 1 ms | 0.125 ms | every corner | transistors |
-| Reversed ripple over first ripple | 18 % | 7.4 % | ff_hot | transistors |
-| Output ripple, 1 to 2 ms | 12 mVpp | 1.34 mVpp | ss_cold | transistors |
-| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0017 mV/ms | ss_cold | transistors |
-| Input impedance | 2 MOhm | 2.61 MOhm | ss_cold | transistors |
-| Input noise at 100 Hz | 100 nV/rtHz | 70.5 nV/rtHz | ff_hot | model, estimate from .noise |
-| Phase margin, differential, held straight or crossed | 50 deg | 71.8 deg | ff_hot | transistors |
-| Phase margin, weaker common-mode loop | 50 deg | 61.6 deg | ff_hot | transistors |
-| Supply current | 50 uA | 41.5 uA | tt | transistors |
-| Model against transistors, gain | 0.3 % | 0.11 % | ss_cold | model and transistors |
+| Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.983 | ff_hot | transistors |
+| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.984 | ff_hot | transistors |
+| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.968 | ff_hot | transistors, 5 samples a corner |
+| Gain after trim, stretch | 19.94 to 20.06 | 19.968 | ff_hot | transistors, 5 samples a corner |
+| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -12.1 uV | ff_hot | transistors, 20 samples a corner |
+| Ripple loop settling, 2 mV OTA offset | 1 ms | 0.175 ms | tt, ss_cold | transistors |
+| Reversed ripple over first ripple | 18 % | 6.5 % | ff_hot | transistors |
+| Output ripple, 1 to 2 ms | 12 mVpp | 1.62 mVpp | ss_cold | transistors |
+| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0044 mV/ms | ss_cold | transistors |
+| Input impedance | 2 MOhm | 2.60 MOhm | ss_cold | transistors |
+| Input noise at 100 Hz | 100 nV/rtHz | 57.4 nV/rtHz | ff_hot | model, estimate from .noise |
+| Input noise at 100 Hz, design target at tt (own row) | 45 nV/rtHz | 43.8 nV/rtHz | tt | model, estimate from .noise |
+| Input noise at 100 Hz, design target (own row) | 60 nV/rtHz | 57.4 nV/rtHz | ff_hot | model, estimate from .noise |
+| Phase margin, differential, held straight or crossed | 50 deg | 68.1 deg | ff_hot | transistors |
+| Phase margin, weaker common-mode loop | 50 deg | 71.8 deg | ff_hot | transistors |
+| Supply current | 50 uA | 41.6 uA | tt | transistors |
+| Model against transistors, gain | 0.3 % | 0.14 % | ss_cold | model and transistors |
 | Trim choice over the model's 2000 draws | 0 misses | 0 | every corner | model |
-| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.97 mV | ff_hot | transistors |
-| Array alone, Cin over Cfb at code 16 | 19.4 to 20.6 | 19.958 | ff_hot | extracted layout (`signoff/array.toml`) |
+| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.85 mV | ff_hot | transistors |
+| Output common mode minus vocm at +20 mV and -20 mV (own rows) | +-50 mV | 3.5 mV | ss_cold | transistors |
+| Chopper-edge spike of the output at 10 mV (own row) | 20 mV | 16.9 mV | ss_cold | transistors |
+| Array alone, Cin over Cfb at code 16 | 19.4 to 20.6 | 20.029 | ss_cold | extracted layout (`signoff/array.toml`) |
 
 "Transistors" means the whole macro in ngspice with the extracted array. The common-mode margin
 is the lesser of the output CMFB loop and the ripple loop's integrator loop, which has 90 deg at
 every corner. The noise is an estimate: `.noise` with the choppers held at 20 kHz and its odd
 harmonics, each part folded by the model. The 2 mV OTA offset of the ripple bench comes from a
-width skew of 0.06 on the input pair (-2.23, -2.05 and -2.50 mV at tt, ss_cold and ff_hot, from
-the model bench's block run).
+width skew of 0.08 on the input pair (-2.52, -2.34 and -2.81 mV at tt, ss_cold and ff_hot, from
+the model bench's block run). At +-20 mV of input the spike is at most 32.9 mV (ss_cold), and the
+output is back within 1 mV of its level 2.4 us after an edge at the most; the datasheet gives
+the sampling window. The supply current is 33.3, 41.6 and 49.8 uA at 1.6, 2.0 and 2.4 uA into ib
+(tt).
 
 The crossings of the specification's ranges that the corners leave out are recorded in
 `doc/crossings.md` (`make crossings`, outside CI). A clocked millisecond of the whole circuit
-(`make sim`) took 27 s on one thread at tt with the extracted array, at commit 1b0f15c.
+(`make sim`) took 30 s on one thread at tt with the extracted array.
 
 ## Tools
 
