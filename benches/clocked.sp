@@ -37,11 +37,19 @@ let zin_mohm = (vinp - vinn) / ((iinp - iinn) / 2) / 1e6
 let idd_ua = -isupply * 1e6
 let idd_held_ua = -iheld * 1e6
 let sum_cm_mv = ((sum_p + sum_n) / 2 - 0.35) * 1e3
-print gain
-print zin_mohm
-print idd_ua
-print idd_held_ua
-print sum_cm_mv
+
+* A control-section measure over a window that the run never reached reads 0 without an
+* error, so the figures are printed only when the transient ran to its end.
+let tend = time[length(time) - 1]
+if tend < 1m - 1n
+  echo "clocked: the transient ended at $&tend s, before its last window: no figures"
+else
+  print gain
+  print zin_mohm
+  print idd_ua
+  print idd_held_ua
+  print sum_cm_mv
+end
 
 let vout = v(outp) - v(outn)
 wrdata spike.dat vout v(clks)

@@ -37,16 +37,24 @@ let gain = ((vpos_p - vpos_n) - (vneg_p - vneg_n)) / (2 * vid)
 let vout_pos_mv = (vpos_p - vpos_n) * 1e3
 let vout_neg_mv = (vneg_p - vneg_n) * 1e3
 let settle_neg_uv = ((late_p - late_n) - (early_p - early_n)) * 1e6
-print gain
-print vout_pos_mv
-print vout_neg_mv
-print settle_neg_uv
 
 * output common mode against vocm over the same windows
 let cm_pos_mv = ((vpos_p + vpos_n) / 2 - 0.6) * 1e3
 let cm_neg_mv = ((vneg_p + vneg_n) / 2 - 0.6) * 1e3
-print cm_pos_mv
-print cm_neg_mv
+
+* A control-section measure over a window that the run never reached reads 0 without an
+* error, so the figures are printed only when the transient ran to its end.
+let tend = time[length(time) - 1]
+if tend < 2m - 1n
+  echo "clocked20: the transient ended at $&tend s, before its last window: no figures"
+else
+  print gain
+  print vout_pos_mv
+  print vout_neg_mv
+  print settle_neg_uv
+  print cm_pos_mv
+  print cm_neg_mv
+end
 
 let vout = v(outp) - v(outn)
 wrdata spike.dat vout v(clks)

@@ -34,7 +34,7 @@ xdrvn outn g2n vss vss sg13_lv_nmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xsrcp outp bias vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; 8 units of the pb cell: 8 uA
 xsrcn outn bias vdd vdd sg13_lv_pmos w=16u l=2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 * miller compensation
-xcmp outp millp cap_cmim w=63.2u l=63.2u ; 6 pF: CM loop crossover near 220 kHz
+xcmp outp millp cap_cmim w=63.2u l=63.2u ; 6 pF: CM loop crossover near 160 kHz
 xcmn outn milln cap_cmim w=63.2u l=63.2u
 xrzp millp g2p vss rppd w=1u l=231u ; about 60 kOhm: its zero sits near the output pole that Cd lowers
 xrzn milln g2n vss rppd w=1u l=231u
