@@ -12,14 +12,16 @@ all: test
 sim: layout
 	signoff sim signoff/ccia.toml clocked --corner $(CORNER) --out build/sim
 
-# drawn array: build/layout/array.gds from its KLayout script, and its picture doc/array_layout.png
+# drawn blocks: build/layout/BLOCK.gds from each block's KLayout script, and their pictures
+# doc/BLOCK_layout.png
+DRAWN := array ota cmfb bias
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout layout-png
 layout:
-	$(KLAYOUT) -r layout/array.py
+	@set -e; for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py; done
 
 layout-png: layout
-	$(KLAYOUT) -r layout/plot.py
+	@set -e; for block in $(DRAWN); do $(KLAYOUT) -rd cell=$$block -r layout/plot.py; done
 
 # unit tests of the project's measurements and model, then the layout and sign-off of every configuration
 test: unit signoff
@@ -38,13 +40,13 @@ reset-off: layout
 	signoff sim signoff/ccia.toml ripple_noreset --corner tt --out build/reset-off
 
 # the shortest benches at the crossings of the specification's ranges, outside sign-off;
-# recorded in doc/crossings.md (skew -0.23 gives 8 mV of OTA offset at ss_cold: ota_skew bench)
+# recorded in doc/crossings.md (skew -0.23 gives about 8 mV of OTA offset at ss_cold: the ripple
+# bench prints the offset it ran with)
 CROSSINGS := ss_hot,ff_low,ss_cold_bcs,ff_hot_wcs
 crossings: layout
 	@status=0; \
 	signoff sim benches/crossings.toml stb clocked clocked20 ripple --corner $(CROSSINGS) -j 3 --out build/crossings/corners || status=1; \
 	signoff sim benches/crossings.toml ripple --corner ss_cold --at=skew=-0.23 --out build/crossings/skew || status=1; \
-	signoff sim benches/crossings.toml ota_skew --corner ss_cold --at=skew=-0.23,0.08 --out build/crossings/ota_skew || status=1; \
 	exit $$status
 
 # generates the datasheet's plots (doc/*.png) and its results table in doc/datasheet.md from the

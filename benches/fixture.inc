@@ -2,7 +2,6 @@
 .param vdd=1.2
 .param vid=10m
 .param code=16
-.param skew=0
 .param rsthigh=1
 .param fch=20k
 .param ibias=2u
@@ -42,6 +41,6 @@ vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
-xdut inp inn outp outn vdd 0 ib vocm vicm clk clk_b rst t0 t1 t2 t3 t4 ccia skew={skew}
+xdut inp inn outp outn vdd 0 ib vocm vicm clk clk_b rst t0 t1 t2 t3 t4 ccia
 cloadp outp 0 5p
 cloadn outn 0 5p

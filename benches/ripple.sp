@@ -1,4 +1,6 @@
 ripple: ripple-loop settling with 2 mV of OTA offset from an input-pair width skew
+* Run by benches/skewed.py, which skews the OTA's input pair in a copy of the netlist
+* (model/skew.py), prints the OTA offset that this run has, and includes the kit and the cells.
 .include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
@@ -9,8 +11,6 @@ ripple: ripple-loop settling with 2 mV of OTA offset from an input-pair width sk
 .include ../ip/ccia.sp
 .include fixture.inc
 
-* skew giving at least 2 mV of OTA offset at every corner (DC runs of the OTA)
-.param skew=0.08
 .param vid=0
 .param tstop=2m
 

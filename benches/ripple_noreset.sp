@@ -1,4 +1,5 @@
 ripple_noreset: the ripple bench with rst never raised
+* Run by benches/skewed.py, as the ripple bench is.
 .include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
@@ -9,8 +10,6 @@ ripple_noreset: the ripple bench with rst never raised
 .include ../ip/ccia.sp
 .include fixture.inc
 
-* skew giving at least 2 mV of OTA offset at every corner (DC runs of the OTA)
-.param skew=0.08
 .param vid=0
 .param rsthigh=0
 

@@ -9,7 +9,8 @@ of the first cut, which read its netlists and ran its benches. D1 to D5 come fro
 review of the signed-off design, which ran it whole and probed it at conditions that no row
 named. M1 and M2 were found while the Python model was built, and the change that M1 brought was reviewed in the same way: that review
 found no electrical fault and asked for the records that M1's row and ``doc/crossings.md`` now
-give.
+give. P1, P3 and P5 come from the review of the plan to draw the amplifier core (its other
+findings belong to blocks not drawn yet).
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +215,33 @@ give.
        open above 1 Hz; the leak-return device still balances the summing nodes' leakage.
      - Rows pm_cm_a and pm_cm_b; ``make crossings`` (``doc/crossings.md``);
        ``doc/notes/stb-operating-point.md``
+   * - P1
+     - The ripple rows' 2 mV of OTA offset came from an ``ota skew=0.08`` parameter passed down
+       through ``ccia``; an extracted OTA has fixed widths and no such parameter, so ngspice
+       refuses it (every ccia bench void) or drops it (the ripple rows run at no offset). The
+       offset model reads devices by schematic path, which extraction renames.
+     - Rows void or passing untested once the OTA is drawn
+     - ``model/skew.py`` writes a copy of the bench's netlist in which every finger of the p-side
+       input device, found by its nets (gate sp, channel between tail and ap), has its width,
+       junction areas and perimeters times 1 + skew; the macro's own ``ota`` has no parameter.
+       The ripple benches are command benches (``benches/skewed.py``) that run on that copy and
+       print the OTA offset that they ran with. The offset model reads device values from a run
+       on the schematics of the OTA and the ripple loop, and every other value from the
+       extracted blocks.
+     - Row ripple_ota_offset of the project's own (``ripple.ota_offset_abs_mv``, at least 2 mV
+       at every corner); ``tests/test_skew.py``
+   * - P3
+     - The OTA alone has no balance: each load sinks the pair's 8 uA and Gm3's 1.5 uA, and nb,
+       made in the OTA, biases the CMFB; a bench with cmc at a fixed voltage, no Gm3 current or
+       no DC differential path rails the outputs.
+     - The ota_a0 row fails or reads a railed output
+     - ``ota_gain`` gives the drawn OTA pb from the bias block, the CMFB, the ripple loop held in
+       reset (Gm3's DC current into d1p and d1n), a DC-only differential feedback path and 5 pF a
+       side, and reads A0 at 0.1 Hz; ``cmfb_sense`` loads cmc and feeds nb as the OTA does.
+     - Rows ota_a0 and cmfb_cm_error on the extracted blocks
+   * - P5
+     - The gain budget's 78 dB of OTA gain assumed C_T = 9.5 pF; as built C_T is 10.7 pF (the
+       input pair's gate), a noise gain of 26.7, where 78 dB loses 0.34 %.
+     - The block row would not keep the budget that it claims
+     - The row ota_a0 asks for 80 dB, 0.3 % up to a noise gain of 30.
+     - Row ota_a0 (``ota_gain.a0_db``) on the extracted OTA

@@ -1,10 +1,10 @@
 * CCIA top
-.subckt ccia inp inn outp outn vdd vss ib vocm vicm clk clkb rst t0 t1 t2 t3 t4 skew=0
+.subckt ccia inp inn outp outn vdd vss ib vocm vicm clk clkb rst t0 t1 t2 t3 t4
 
 * bias, capacitor array, OTA and its common-mode loop, ripple loop
 xbias ib pb vdd vss bias
 xarray inp inn outp outn sp sn vicm clk clkb rst t0 t1 t2 t3 t4 vdd vss array
-xota sp sn d1p d1n outp outn cmc nb clk clkb rst pb vdd vss ota skew={skew}
+xota sp sn d1p d1n outp outn cmc nb clk clkb rst pb vdd vss ota
 xcmfb outp outn vocm cmc nb vdd vss cmfb
 xrrl outp outn d1p d1n vicm clk clkb rst pb vdd vss rrl
 
@@ -20,4 +20,5 @@ xwcmc cmc vss cparasitic c=5f
 xwnb nb vss cparasitic c=5f
 xwop outp vss cparasitic c=10f
 xwon outn vss cparasitic c=10f
+xwib ib vss cparasitic c=10f ; ib from its pin to the bias block
 .ends ccia

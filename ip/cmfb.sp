@@ -21,11 +21,4 @@ xcmdio cmd cmd vdd vdd sg13_lv_pmos w=17u l=4u ng=17 as=3.38p ad=3.38p ps=24.76u
 xcmdum cmx cmx vdd vdd sg13_lv_pmos w=17u l=4u ng=17 as=3.38p ad=3.38p ps=24.76u pd=24.76u ; dummy: equal drain voltage on both sides of the pair
 xcmmir cmc cmd vdd vdd sg13_lv_pmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
 
-* wiring
-xwrsp rsp vss cparasitic c=2f
-xwrsn rsn vss cparasitic c=2f
-xwcm cm vss cparasitic c=5f
-xwcms cms vss cparasitic c=2f
-xwcmd cmd vss cparasitic c=3f
-xwcmx cmx vss cparasitic c=3f
 .ends cmfb

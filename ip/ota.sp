@@ -1,10 +1,10 @@
 * Two-stage chopped OTA
-.subckt ota sp sn d1p d1n outp outn cmc nb clk clkb rst bias vdd vss skew=0
+.subckt ota sp sn d1p d1n outp outn cmc nb clk clkb rst bias vdd vss
 
 * tail
 xtail tail bias vdd vdd sg13_lv_pmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; 16 units of the pb cell: 16 uA
 * input pair
-xinp ap sp tail vdd sg13_lv_pmos w={288u*(1+skew)} l=1u ng=36 as={54.72p*(1+skew)} ad={54.72p*(1+skew)} ps={317.68u*(1+skew)} pd={301.68u*(1+skew)} ; W*L 288 um^2 for 1/f; L 1 um: weak inversion, gm1 about 230 uS; 8 um fingers, where a width skew acts on W/L; body at vdd lifts the tail at ff_hot
+xinp ap sp tail vdd sg13_lv_pmos w=288u l=1u ng=36 as=54.72p ad=54.72p ps=317.68u pd=301.68u ; W*L 288 um^2 for 1/f; L 1 um: weak inversion, gm1 about 230 uS; 8 um fingers; body at vdd lifts the tail at ff_hot
 xinn an sn tail vdd sg13_lv_pmos w=288u l=1u ng=36 as=54.72p ad=54.72p ps=317.68u pd=301.68u
 * pmos cascodes
 xcasp d1p vss ap vdd sg13_lv_pmos w=28u l=1u as=9.52p ad=9.52p ps=56.68u pd=56.68u ; gate at vss: its Vsg (body at vdd) places the pair drain; 28 um keeps pair and cascode saturated at ff_hot
@@ -26,7 +26,7 @@ xresetinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 xresetinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output chopper
-xch2 d1p d1n g2p g2n clk clkb vdd vss chop wn=0.5u wp=1u l=0.13u ; small: high-impedance node
+xch2 d1p d1n g2p g2n clk clkb vdd vss ota_ch2 ; minimum switches: it loads the high-impedance node d1
 
 * second stage
 xdrvp outp g2p vss vss sg13_lv_nmos w=4u l=5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; W*L 20 um^2: offset/A1 small; Vgs places d1
@@ -54,19 +54,20 @@ xcmfix cmc bias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 xrepc cmc vcas xr vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrep xr cmc vss vss sg13_lv_nmos w=2.5u l=10u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; one finger of a load
 
-* wiring
-xwtail tail vss cparasitic c=5f
-xwap ap vss cparasitic c=3f
-xwan an vss cparasitic c=3f
-xwxp xp vss cparasitic c=3f
-xwxn xn vss cparasitic c=3f
-xwg2p g2p vss cparasitic c=5f
-xwg2n g2n vss cparasitic c=5f
-xwmillp millp vss cparasitic c=2f
-xwmilln milln vss cparasitic c=2f
-xwcmc cmc vss cparasitic c=10f
-xwvcas vcas vss cparasitic c=8f
-xwnb nb vss cparasitic c=5f
-xwxr xr vss cparasitic c=2f
-xwrstb rstb vss cparasitic c=3f
 .ends ota
+
+* CH2, the output chopper at the first stage's high-impedance outputs
+* clk high: a-ya, b-yb (straight); clkb high: a-yb, b-ya (crossed). The same devices as the
+* chop cell at wn=0.5u wp=1u l=0.13u; junction areas from a single finger with 0.34 um ends.
+.subckt ota_ch2 a b ya yb clk clkb vdd vss
+* straight pair
+xns1 a clk ya vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small: it loads the high-impedance node d1
+xps1 a clkb ya vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS width: the PMOS conducts less per um
+xns2 b clk yb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps2 b clkb yb vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* crossed pair
+xnx1 a clkb yb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpx1 a clk yb vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnx2 b clkb ya vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpx2 b clk ya vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends ota_ch2

@@ -1,11 +1,13 @@
-# Array layout picture
-# Generates doc/array_layout.png from build/layout/array.gds (make layout-png).
+# Layout pictures
+# Generates doc/CELL_layout.png from build/layout/CELL.gds (make layout-png runs it for each drawn
+# block; klayout -rd cell=CELL passes the cell's name).
 import os
 import pya
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-GDS = os.path.join(ROOT, "build", "layout", "array.gds")
-PNG = os.path.join(ROOT, "doc", "array_layout.png")
+CELL = cell                     # noqa: F821 (set by klayout -rd cell=CELL)
+GDS = os.path.join(ROOT, "build", "layout", CELL + ".gds")
+PNG = os.path.join(ROOT, "doc", CELL + "_layout.png")
 LYP = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 # load the layout with the kit's colours

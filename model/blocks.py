@@ -14,6 +14,7 @@ import math
 import re
 import subprocess
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -76,14 +77,14 @@ def array_deck(code, header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def ota_circuit(header, netlist, skew=0.0):
+def ota_circuit(header, netlist):
     """OTA with CMFB and the ripple loop in reset, choppers straight, unity feedback at DC only."""
     return [f'.include "{header}"', f'.include "{netlist}"',
             "vdd vdd 0 {vdd}", "iib ib 0 2u", f"vvocm vocm 0 {VOCM}", f"vvicm vicm 0 {VICM}",
             "* choppers held straight; ripple loop in reset, so Gm3 sits at balance, the OTA not",
             "vclk clk 0 {vdd}", "vclkb clkb 0 0", "vrst rst 0 {vdd}",
             "xbias ib pb vdd 0 bias",
-            f"xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota skew={skew:g}",
+            "xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota",
             "xcmfb outp outn vocm cmc nb vdd 0 cmfb",
             "xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl",
             "cloadp outp 0 5p", "cloadn outn 0 5p",
@@ -108,6 +109,36 @@ def ota_deck(header, netlist):
              "print cota_p cota_n",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def drop_subcircuits(text, names):
+    """The netlist text without the subcircuits of the given names (lower case)."""
+    out, skipping = [], False
+    for line in text.splitlines():
+        match = re.match(r"(?i)\s*\.subckt\s+(\S+)", line)
+        if match and match.group(1).lower() in names:
+            skipping = True
+        if not skipping:
+            out.append(line)
+        elif re.match(r"(?i)\s*\.ends\b", line):
+            skipping = False
+    if skipping:
+        raise BlockError("a subcircuit has no .ends")
+    return "\n".join(out) + "\n"
+
+
+def schematic_netlist(netlist, out, files):
+    """Write a copy of the netlist file whose subcircuits defined in the given schematic files
+    are those files' own: extraction renames devices, so readings by device path need these."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BlockError(f"{netlist}: no such file")
+    texts = [Path(path).read_text() for path in files]
+    names = {name.lower() for text in texts for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    if not names:
+        raise BlockError(f"no subcircuit in {', '.join(map(str, files))}")
+    Path(out).write_text(drop_subcircuits(netlist.read_text(), names) + "".join(texts))
+    return out
 
 
 def run_deck(folder, name, text):

@@ -22,6 +22,11 @@ W L in um^2, the three terms added as squares.
             and loads, and Gm3's pair referred by Gm3 / gm1).
 The means: the halves are drawn alike, so only the residue of the OTA's own offset at no skew
 has one.
+
+Device values (gm, ids, W, L of the stage-1 and stage-2 devices, read by instance path) come from
+a run on the schematics of the OTA and the ripple loop, since extraction renames their devices;
+every other block value (A1, Cota, the OTA's own offset, the array, the ripple loop's values)
+comes from the netlist that the bench gives, with the drawn blocks extracted.
 """
 
 import math
@@ -29,6 +34,10 @@ import re
 from pathlib import Path
 
 from model import blocks, ripple
+
+IP = Path(__file__).resolve().parent.parent / "ip"
+# the schematics whose devices are read by path (ota holds its own CH2; rrl uses chop)
+SCHEMATICS = (IP / "chop.sp", IP / "ota.sp", IP / "rrl.sp")
 
 # specification: a 1 kOhm bridge; each input sees two arms in parallel
 BRIDGE_ARM = 1e3
@@ -328,10 +337,11 @@ def measure(folder, header, netlist, progress=lambda text: None):
     mismatch = read_mismatch(mismatch_library(header))
     roles = {**STAGE2, **STAGE1}
     names, lines = device_lines(roles)
-    ota = ripple.run(folder, "offset_ota", ripple.ota_deck(header, netlist, 0.0, lines),
-                     ripple.OTA_VALUES + tuple(names), progress)
+    ota = ripple.run(folder, "offset_ota", ripple.ota_deck(header, netlist), ripple.OTA_VALUES, progress)
     blocks.positive({name: ota[name] for name in ("a1", "cota_p", "cota_n")}, "offset_ota")
-    devices = devices_from(ota, roles)
+    schematic = blocks.schematic_netlist(netlist, Path(folder) / "offset_schematic_cells.spice", SCHEMATICS)
+    devices = devices_from(ripple.run(folder, "offset_devices", ripple.ota_deck(header, schematic, lines),
+                                      tuple(names), progress), roles)
     for role, device in devices.items():
         blocks.positive({name: device[name] for name in ("gm", "w", "l", "mult")}, f"offset_ota {role}")
     switches = chopper_switches(Path(netlist).read_text())

@@ -20,13 +20,14 @@ At the reset's release Vint = 0 and X is the output in reset; the output's step 
 
 Block values at the corner (choppers held straight):
   Vos, Gm3 / gm1  OTA with CMFB and the ripple loop in reset, loop closed at DC only: Vos from the
-                  operating point at the input pair's skew; Gm3 / gm1 = (dVout / dVint) / (dVout / dVin)
+                  operating point with the input pair skewed in a copy of the netlist (model/skew.py);
+                  Gm3 / gm1 = (dVout / dVint) / (dVout / dVin)
                   at a low frequency, Vint driven by a current into the integrator outputs
   Cs, Cint, Aint  ripple loop alone: Cs = Im(I_out) / w at fch; Cint = Cs / (-dVint / dVout) at fch,
                   the integrating capacitance that the sense path sees; Aint = -dVint / dVsum
   C_T, Cfb        array at code 16, as the gain model measures them; C_T adds the OTA's input
   Rb              one bias resistor, Re(Z) at a low frequency (the loop's) and at fch
-  output in reset array, OTA, CMFB and ripple loop in reset at the skew, clock high
+  output in reset array, OTA, CMFB and ripple loop in reset, the input pair skewed, clock high
 """
 
 import math
@@ -37,12 +38,12 @@ from pathlib import Path
 import numpy as np
 
 from model import blocks
+from model.skew import RIPPLE_SKEW
+from model import skew as skewing
 
 FCH = 20e3
 LIMIT_PP = 12e-3
 CODE = 16
-# the ripple bench's input-pair width skew
-RIPPLE_SKEW = 0.08
 # bench fixture: rst released at 5 us, first (falling) clock edge at 25 us, 20 us after it
 RESET_RELEASE = 5e-6
 FIRST_EDGE = 20e-6
@@ -266,11 +267,11 @@ ota_circuit = blocks.ota_circuit
 OTA_VALUES = ("vos", "a0", "a1", "a3", "cota_p", "cota_n")
 
 
-def ota_deck(header, netlist, skew, extra=()):
-    """Vos at the skew, A0, A1 (to the first stage's outputs), A3 (from Gm3's input), Cota;
-    extra: more control lines after the operating point."""
+def ota_deck(header, netlist, extra=()):
+    """Vos, A0, A1 (to the first stage's outputs), A3 (from Gm3's input), Cota of the OTA in
+    the netlist (skewed or not); extra: more control lines after the operating point."""
     w = f"(2 * pi * {blocks.TEST_FREQUENCY:g})"
-    lines = [f"ripple loop: OTA and Gm3 at skew {skew:g}", *ota_circuit(header, netlist, skew),
+    lines = ["ripple loop: OTA and Gm3", *ota_circuit(header, netlist),
              ".control", "op",
              "let vos = v(sn) - v(sp)", "print vos", *extra,
              "alter vsp acmag = 0.5", "alter vsn acmag = -0.5",
@@ -344,16 +345,16 @@ def rbias_deck(header, rbias):
 RESET_VALUES = ("start",)
 
 
-def reset_deck(header, netlist, skew):
-    """Array, OTA, CMFB and ripple loop in reset at the skew, clock high: the output that the reset leaves on Cfb."""
-    lines = [f"ripple loop: output in reset at skew {skew:g}",
+def reset_deck(header, netlist):
+    """Array, OTA, CMFB and ripple loop in reset, clock high: the output that the reset leaves on Cfb."""
+    lines = ["ripple loop: output in reset",
              f'.include "{header}"', f'.include "{netlist}"',
              "vdd vdd 0 {vdd}", "iib ib 0 2u", f"vvocm vocm 0 {blocks.VOCM}", f"vvicm vicm 0 {blocks.VICM}",
              "vclk clk 0 {vdd}", "vclkb clkb 0 0", "vrst rst 0 {vdd}", *blocks.pins(CODE),
              "vinp inp 0 {vdd/2}", "vinn inn 0 {vdd/2}",
              "xbias ib pb vdd 0 bias",
              "xarray inp inn outp outn sp sn vicm clk clkb rst t0 t1 t2 t3 t4 vdd 0 array",
-             f"xota sp sn d1p d1n outp outn cmc nb clk clkb rst pb vdd 0 ota skew={skew:g}",
+             "xota sp sn d1p d1n outp outn cmc nb clk clkb rst pb vdd 0 ota",
              "xcmfb outp outn vocm cmc nb vdd 0 cmfb",
              "xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl",
              "cloadp outp 0 5p", "cloadn outn 0 5p",
@@ -375,12 +376,18 @@ def run(folder, name, text, names, progress):
 
 
 def run_blocks(folder, header, netlist, progress, skew=RIPPLE_SKEW, prefix="ripple"):
-    """Every block value of the loop at the corner."""
+    """Every block value of the loop at the corner; the OTA's runs on a copy of the netlist with
+    its input pair skewed, written into the folder."""
+    skewed = Path(folder) / f"{prefix}_cells_skewed.spice"
+    try:
+        skewing.write(netlist, skewed, skew)
+    except skewing.SkewError as error:
+        raise blocks.BlockError(f"{prefix}: {error}") from None
     values = {}
-    values.update(run(folder, f"{prefix}_ota", ota_deck(header, netlist, skew), OTA_VALUES, progress))
+    values.update(run(folder, f"{prefix}_ota", ota_deck(header, skewed), OTA_VALUES, progress))
     values.update(run(folder, f"{prefix}_sense", sense_deck(header, netlist), SENSE_VALUES, progress))
     values.update(run(folder, f"{prefix}_rbias", rbias_deck(header, RBIAS), RB_VALUES, progress))
-    values.update(run(folder, f"{prefix}_reset", reset_deck(header, netlist, skew), RESET_VALUES, progress))
+    values.update(run(folder, f"{prefix}_reset", reset_deck(header, skewed), RESET_VALUES, progress))
     array = run(folder, f"{prefix}_array", blocks.array_deck(CODE, header, netlist), blocks.ARRAY_VALUES, progress)
     values.update(array)
     blocks.positive({name: values[name] for name in

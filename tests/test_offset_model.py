@@ -208,12 +208,13 @@ DEVICES = {"drvp": (63e-6, 8e-6, 4e-6, 5e-6), "drvn": (63e-6, 8e-6, 4e-6, 5e-6),
 
 def block_logs():
     ota = "vos = 1.0e-08\na0 = 2.0e+04\na1 = 5.0e+02\ncota_p = 1.9e-12\ncota_n = 1.9e-12\na3 = 2.72e+03\n"
+    devices = ota
     for role, (gm, ids, w, l) in DEVICES.items():
-        ota += f"{role}_gm = {gm}\n{role}_ids = {ids}\n{role}_w = {w}\n{role}_l = {l}\n{role}_mult = 1\n"
+        devices += f"{role}_gm = {gm}\n{role}_ids = {ids}\n{role}_w = {w}\n{role}_l = {l}\n{role}_mult = 1\n"
     switches = "".join(f"{name} = {value}\n" for name, value in switch_values({0, 2, 4, 6}).items())
     array = "cin_p = 8.0e-12\ncin_n = 8.0e-12\ncfb_p = 4.0e-13\ncfb_n = 4.0e-13\nct_p = 8.8e-12\nct_n = 8.8e-12\n"
     skewed = ota.replace("vos = 1.0e-08", "vos = -2.2e-03")
-    return {"offset_ota": ota, "offset_switches": switches, "offset_array": array,
+    return {"offset_ota": ota, "offset_devices": devices, "offset_switches": switches, "offset_array": array,
             "offset_ripple_ota": skewed, "offset_ripple_array": array,
             "offset_ripple_sense": "cs_p = 5.0e-13\ncs_n = 5.0e-13\nsense_gain = 0.1\naint = 100\n",
             "offset_ripple_rbias": "rb_low = 3.0e+07\nrb_fch = 1.4e+07\n",
@@ -224,7 +225,7 @@ def run_offset(tmp_path, monkeypatch, logs):
     header = tmp_path / "header.spice"
     header.write_text(f".lib {CASES}/cornerMOSlv.lib mos_tt\n")
     netlist = tmp_path / "cells.spice"
-    text = (CASES / "chopper_array.spice").read_text()
+    text = (CASES / "chopper_array.spice").read_text() + (CASES / "ota_fingers.spice").read_text()
     netlist.write_text(text)
     monkeypatch.setattr(offset, "MISMATCH_LIBRARY", "moslv_mismatch.lib")
     monkeypatch.setattr(ripple.blocks, "run_deck", lambda folder, name, deck: logs[name])
@@ -242,7 +243,8 @@ def test_offset_from_block_logs(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("name, change", [
     ("offset_ota", lambda log: log.replace("a1 = 5.0e+02\n", "")),
-    ("offset_ota", lambda log: log.replace("drvp_gm = 6.3e-05", "drvp_gm = garbage")),
+    ("offset_devices", lambda log: log.replace("drvp_gm = 6.3e-05", "drvp_gm = garbage")),
+    ("offset_devices", lambda log: log.replace("inn_w = 9.6e-05\n", "")),
     ("offset_switches", lambda log: log.replace("ch3_5_w = 5e-06\n", "")),
     ("offset_array", lambda log: log.replace("8.8e-12", "nan")),
     ("offset_ripple_sense", lambda log: ""),
@@ -254,3 +256,34 @@ def test_missing_or_garbled_block_values_fail(tmp_path, monkeypatch, name, chang
     assert logs[name] != block_logs()[name]
     with pytest.raises(blocks.BlockError):
         run_offset(tmp_path, monkeypatch, logs)
+
+
+def test_devices_read_on_the_schematic_other_values_on_the_given_netlist(tmp_path, monkeypatch):
+    decks = {}
+    logs = block_logs()
+
+    def run_deck(folder, name, text):
+        decks[name] = text
+        return logs[name]
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {CASES}/cornerMOSlv.lib mos_tt\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "chopper_array.spice").read_text() + (CASES / "ota_fingers.spice").read_text())
+    monkeypatch.setattr(offset, "MISMATCH_LIBRARY", "moslv_mismatch.lib")
+    monkeypatch.setattr(ripple.blocks, "run_deck", run_deck)
+    offset.measure(tmp_path, str(header), str(netlist))
+    schematic = tmp_path / "offset_schematic_cells.spice"
+    text = schematic.read_text()
+    assert "xinp ap sp tail" in text and "X0 ap sp tail vdd sg13_lv_pmos ad=1.52p" not in text      # the ota is the schematic's
+    assert text.count(".subckt array") == 1                              # the array stays as given
+    assert f'.include "{schematic}"' in decks["offset_devices"].splitlines()
+    assert "@n.xota.xinp.nsg13_lv_pmos[gm]" in decks["offset_devices"]
+    assert f'.include "{netlist}"' in decks["offset_ota"].splitlines()
+    assert "@n." not in decks["offset_ota"]
+
+
+def test_schematic_copy_of_a_netlist_without_end_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota a b\nX0 a b c d sg13_lv_pmos w=1u l=1u\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.schematic_netlist(netlist, tmp_path / "out.spice", offset.SCHEMATICS)

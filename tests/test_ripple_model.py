@@ -160,9 +160,8 @@ def test_settling_gives_one_point_a_period():
 
 
 def test_ripple_skew_is_the_ripple_bench_s():
-    text = (ROOT / "benches" / "ripple.sp").read_text()
-    found = re.findall(r"(?m)^\.param\s+skew\s*=\s*(\S+)\s*$", text)
-    assert found == [f"{ripple.RIPPLE_SKEW:g}"]
+    from benches import skewed
+    assert ripple.RIPPLE_SKEW == skewed.skew_value({}) == 0.08
 
 
 # block runs
@@ -184,9 +183,12 @@ def fake_runs(logs):
     return run_deck
 
 
+CELLS = ROOT / "tests" / "cases" / "ota_fingers.spice"
+
+
 def test_block_values_make_the_loop(tmp_path, monkeypatch):
     monkeypatch.setattr(ripple.blocks, "run_deck", fake_runs(LOGS))
-    values = ripple.measure(tmp_path, "/h/header.spice", "/n/cells.spice")
+    values = ripple.measure(tmp_path, "/h/header.spice", CELLS)
     assert values["rrl_gm3_over_gm1"] == pytest.approx(2.8094e3 / 2.0638e4)
     assert values["rrl_cint_pf"] == pytest.approx(0.4993 / 9.8667e-2)
     assert values["rrl_ct_pf"] == pytest.approx(8.8087 + 1.9193, rel=1e-4)
@@ -209,7 +211,30 @@ def test_block_values_make_the_loop(tmp_path, monkeypatch):
 def test_missing_or_garbled_block_values_fail(tmp_path, monkeypatch, name, log):
     monkeypatch.setattr(ripple.blocks, "run_deck", fake_runs({**LOGS, name: log}))
     with pytest.raises(blocks.BlockError):
-        ripple.measure(tmp_path, "/h/header.spice", "/n/cells.spice")
+        ripple.measure(tmp_path, "/h/header.spice", CELLS)
+
+
+def test_ota_runs_use_the_skewed_copy(tmp_path, monkeypatch):
+    decks = {}
+
+    def run_deck(folder, name, text):
+        decks[name] = text
+        return LOGS[name]
+    monkeypatch.setattr(ripple.blocks, "run_deck", run_deck)
+    ripple.measure(tmp_path, "/h/header.spice", CELLS)
+    skewed = tmp_path / "ripple_cells_skewed.spice"
+    assert "w=8.64e-06" in skewed.read_text()
+    for name in ("ripple_ota", "ripple_reset"):
+        assert f'.include "{skewed}"' in decks[name].splitlines()
+    assert f'.include "{CELLS}"' in decks["ripple_array"].splitlines()
+
+
+def test_netlist_without_an_ota_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ripple.blocks, "run_deck", fake_runs(LOGS))
+    other = tmp_path / "cells.spice"
+    other.write_text(".subckt array a b\n.ends array\n")
+    with pytest.raises(blocks.BlockError):
+        ripple.measure(tmp_path, "/h/header.spice", other)
 
 
 def test_loop_from_missing_value_fails():
@@ -223,13 +248,13 @@ def test_loop_from_missing_value_fails():
 
 
 def test_decks_include_the_signoff_files_and_hold_the_clocks():
-    for deck in (ripple.ota_deck("/h/header.spice", "/n/cells.spice", 0.06),
+    for deck in (ripple.ota_deck("/h/header.spice", "/n/cells.spice"),
                  ripple.sense_deck("/h/header.spice", "/n/cells.spice"),
-                 ripple.reset_deck("/h/header.spice", "/n/cells.spice", 0.06)):
+                 ripple.reset_deck("/h/header.spice", "/n/cells.spice")):
         lines = deck.splitlines()
         assert '.include "/h/header.spice"' in lines and '.include "/n/cells.spice"' in lines
         assert "vclk clk 0 {vdd}" in lines and "vclkb clkb 0 0" in lines
-    assert "skew=0.06" in ripple.ota_deck("/h/header.spice", "/n/cells.spice", 0.06)
+    assert "skew" not in ripple.ota_deck("/h/header.spice", "/n/cells.spice")
     assert "vrst rst 0 0" in ripple.sense_deck("/h/header.spice", "/n/cells.spice").splitlines()
 
 

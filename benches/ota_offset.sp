@@ -1,4 +1,6 @@
-ota_skew: OTA input offset made by the input-pair width skew, loop closed at DC
+ota_offset: OTA input offset, loop closed at DC
+* Run by benches/skewed.py on the netlist with the OTA's input pair skewed (model/skew.py),
+* which includes the kit and the cells in place of the blocks' own files below.
 .include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/ota.sp
@@ -6,7 +8,6 @@ ota_skew: OTA input offset made by the input-pair width skew, loop closed at DC
 .include ../ip/rrl.sp
 
 .param vdd=1.2
-.param skew=0.08
 
 * supply, bias and references
 vdd vdd 0 {vdd}
@@ -20,7 +21,7 @@ vclkb clkb 0 0
 vrst rst 0 {vdd}
 
 xbias ib pb vdd 0 bias
-xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota skew={skew}
+xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota
 xcmfb outp outn vocm cmc nb vdd 0 cmfb
 xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl
 cloadp outp 0 5p
