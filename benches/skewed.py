@@ -26,6 +26,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import blocks  # noqa: E402
 from model import skew as skewing  # noqa: E402
 
 OFFSET_DECK = ROOT / "benches" / "ota_offset.sp"
@@ -85,22 +86,12 @@ def compose(deck, header, netlist, cells):
 
 
 def run_ngspice(folder, name, text):
-    """Run one deck in the folder; return its log. An error, a time-out or a transient
-    operating point fails."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
+    """Run one deck in the folder (model.blocks.run_deck: an error, a time-out or a transient
+    operating point fails); return its log."""
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise RunError(f"{name}: ngspice did not finish: {error}") from None
-    log = done.stdout + done.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation interrupted", log):
-        raise RunError(f"{name}: ngspice failed (exit {done.returncode}); see {name}.log")
-    if re.search(r"(?i)transient op", log):
-        raise RunError(f"{name}: the operating point fell back to a transient one; see {name}.log")
-    return log
+        return blocks.run_deck(Path(folder), name, text, timeout=TIMEOUT_S)
+    except blocks.BlockError as error:
+        raise RunError(str(error)) from None
 
 
 def figures(log):

@@ -5,7 +5,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw                                     # noqa: E402
-from draw import box, hline, vline, stack, label, pcell, um, group   # noqa: E402
+from draw import box, hline, vline, stack, label, pcell, um, group, ring   # noqa: E402
 
 # sizes (um), from ip/bias.sp
 DIODE = (2.0, 2.0)              # reference diodes w, l: the pb unit cell, one finger each
@@ -16,29 +16,6 @@ PITCH_R = 1.0                   # resistor piece pitch: poly 0.5 wide, heads' Me
 RING = 0.6                      # substrate ring width
 
 layout, top = draw.new("bias")
-draw.L["salblock"] = layout.layer(28, 0)      # not among draw.LAYERS
-
-
-def ring(x0, y0, x1, y1, w=RING):
-    """Substrate tie ring (p+ Activ, Metal1) whose outer edge is the box x0..x1, y0..y1."""
-    for a, b, c, d in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)):
-        box("activ", a, b, c, d)
-        box("psd", a - 0.1, b - 0.1, c + 0.1, d + 0.1)
-        box("m1", a, b, c, d)
-    # contacts on a 0.6 um grid, the sides' rows between the top and bottom rows
-    cy0, cy1 = y0 + w / 2, y1 - w / 2
-    cx0, cx1 = x0 + w / 2, x1 - w / 2
-    n = int((cx1 - cx0) // 0.6)
-    for i in range(n + 1):
-        for cy in (cy0, cy1):
-            cx = round(cx0 + i * (cx1 - cx0) / n, 2)       # 10 nm grid
-            box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-    n = int((cy1 - cy0) // 0.6)
-    for j in range(1, n):
-        for cx in (cx0, cx1):
-            cy = round(cy0 + j * (cy1 - cy0) / n, 2)
-            box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
-
 
 # ---------------------------------------------------------------- floorplan
 Y_IB = 1.5                      # Metal4 link from the filter's ib end to the ib column

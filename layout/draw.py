@@ -11,7 +11,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "psd": (14, 0), "nwell": (31, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0),
-    "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0), "extblock": (111, 0)}
+    "tm1": (126, 0), "topvia2": (133, 0), "tm2": (134, 0), "extblock": (111, 0), "salblock": (28, 0)}
 PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "tm2": (134, 2)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 VIAS = {("m1", "m2"): ("via1", 0.19, 0.29), ("m2", "m3"): ("via2", 0.19, 0.29),
@@ -92,6 +92,27 @@ def bbox(cell, layer):
     for shape in cell.each_shape(L[layer]):
         b += shape.dbbox()
     return b
+
+
+def ring(x0, y0, x1, y1, w=0.6):
+    """Substrate tie ring (p+ Activ, Metal1) whose outer edge is the box x0..x1, y0..y1."""
+    for a, b, c, d in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)):
+        box("activ", a, b, c, d)
+        box("psd", a - 0.1, b - 0.1, c + 0.1, d + 0.1)
+        box("m1", a, b, c, d)
+    # contacts on a 0.6 um grid, the sides' rows between the top and bottom rows
+    cy0, cy1 = y0 + w / 2, y1 - w / 2
+    cx0, cx1 = x0 + w / 2, x1 - w / 2
+    n = int((cx1 - cx0) // 0.6)
+    for i in range(n + 1):
+        for cy in (cy0, cy1):
+            cx = round(cx0 + i * (cx1 - cx0) / n, 2)       # 10 nm grid
+            box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
+    n = int((cy1 - cy0) // 0.6)
+    for j in range(1, n):
+        for cx in (cx0, cx1):
+            cy = round(cy0 + j * (cy1 - cy0) / n, 2)
+            box("cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08)
 
 
 # ---------------------------------------------------------------- transistor groups

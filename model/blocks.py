@@ -141,13 +141,13 @@ def schematic_netlist(netlist, out, files):
     return out
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, timeout=TIMEOUT_S):
     """Run one deck in folder and return its log; any ngspice error stops the model."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=TIMEOUT_S)
+                              text=True, timeout=timeout)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BlockError(f"{name}: ngspice did not finish: {error}") from None
     log = done.stdout + done.stderr
