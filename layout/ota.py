@@ -295,15 +295,16 @@ Y_BANDS = y
 CM = 63.2
 CD = 57.7
 X_CAP = 5.5                     # inner edge of each MIM from the axis: the outputs' stacks between
-Y_CM = 6.0
-Y_CD = Y_CM + CM + 2.0
+Y_CM_TOP = 69.2                 # the Miller plates hang from their top edge, where both their wires
+Y_CM = Y_CM_TOP - CM            # land, so that CM alone sets their size
+Y_CD = Y_CM_TOP + 2.0
 RZ_L = 56.45                    # leg of the zero resistor, four legs and three bends: LVS reads 232.3 um (4 l + 3 x 2.18),
                                 # the kit model 229.6 um (its own bend term), both within 0.6 % of 231 um
-Y_RZ = Y_CM + 61.0              # resistor's top (mirrored PCell: body below, contacts above)
+Y_RZ = Y_CM_TOP - 2.2          # resistor's top (mirrored PCell: body below, contacts above)
 X_RZ = X_HALF + 2.2             # resistor's inner edge, clear of the bands' taps and wells
 # heights of the top-plate strips and of the Cd bottom plates' links to the other output: within
 # the output columns' span (bands 4 and 5) so that those columns stay off the input pair
-Y_CM_STRIP = Y_CM + 58.0
+Y_CM_STRIP = Y_CM_TOP - 5.2
 Y_CD_STRIP = 90.0
 Y_TAB = {"p": 98.0, "n": 84.0}
 
@@ -312,15 +313,22 @@ def mim(x, y, size):
     pcell("cmim", {"w": um(size), "l": um(size)}, x, y)
 
 
-def top_plate(net, x_col, y, x_far):
-    """A top plate reached from the net's column: a stack to TopMetal2, a strip over the plate."""
-    stack(x_col, y, "m3", "tm2")
-    hline("tm2", y, x_col, x_far, 2.2)
-    sgn = -1 if x_far < x_col else 1
-    x = x_far - sgn * 4.0
+def top_plate(net, x_col, y, size):
+    """A top plate reached from the net's column: a stack to TopMetal2, a strip over the plate
+    to 6 um short of its outer edge, and TopVia1 stacks every 10 um (one at its centre if the
+    plate is narrower than that)."""
+    sgn = -1 if net == "outp" else 1
+    x_edge = sgn * (X_CAP + size)
+    xs = []
+    x = x_edge - sgn * 10.0
     while abs(x) > X_CAP + 3.0:
-        stack(x, y, "tm1", "tm2")
+        xs.append(x)
         x -= sgn * 10.0
+    xs = xs or [sgn * (X_CAP + size / 2)]
+    stack(x_col, y, "m3", "tm2")
+    hline("tm2", y, x_col, sgn * max(abs(x_edge) - 6.0, max(abs(v) for v in xs)), 2.2)
+    for x in xs:
+        stack(x, y, "tm1", "tm2")
     tracks.setdefault(net, set()).add(round(y, 3))
 
 
@@ -344,8 +352,8 @@ for side, sgn in (("p", -1), ("n", 1)):
     stack(x_g2, y_c, "m3", "m4")
     tracks.setdefault(g2, set()).add(round(y_c, 3))
     # top plates of this side's Miller capacitor and Cd from the output's column
-    top_plate(out, COLUMNS[out][0], Y_CM_STRIP, sgn * (X_CAP + CM - 6.0))
-    top_plate(out, COLUMNS[out][0], Y_CD_STRIP, sgn * (X_CAP + CD - 6.0))
+    top_plate(out, COLUMNS[out][0], Y_CM_STRIP, CM)
+    top_plate(out, COLUMNS[out][0], Y_CD_STRIP, CD)
 
 # each Cd's bottom plate to the other output on Metal5, at two heights so that they don't cross
 for side, sgn in (("p", -1), ("n", 1)):
