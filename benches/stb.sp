@@ -12,7 +12,7 @@ stb: OTA and integrator loop gains, choppers held straight and crossed
 
 * Two circuits: the macro, broken at the OTA outputs, and a copy of the ripple loop's blocks,
 * broken at the integrators' common-mode control node. Each needs its own node shunt (see
-* below), so the control section powers one at a time from the reference supply.
+* below): the macro's runs power it alone, the ripple loop's runs power both.
 vsupply supply 0 {vdd}
 
 * bridge balanced, on its own supply
@@ -130,9 +130,11 @@ alter eclk gain = 0
 alter eclkb gain = 1
 alter erclk gain = 0
 alter erclkb gain = 1
-* the ripple loop's blocks alone, on the kit's 0.1 pS: a 10 pS shunt at each device node around
-* the summing nodes would draw more than their gate leakage and rail the integrators
-alter evdd gain = 0
+* the ripple loop's blocks on the kit's 0.1 pS: a 10 pS shunt at each device node around the
+* summing nodes would draw more than their gate leakage and rail the integrators. The macro stays
+* powered beside them (the two circuits share no node): unpowered, its extracted blocks stopped
+* Newton and the transient operating point at ss_cold
+alter evdd gain = 1
 alter erdd gain = 1
 option rshunt=1e13
 * integrators' common-mode loop
@@ -158,9 +160,11 @@ alter eclk gain = 1
 alter eclkb gain = 0
 alter erclk gain = 1
 alter erclkb gain = 0
-* the ripple loop's blocks alone, on the kit's 0.1 pS: a 10 pS shunt at each device node around
-* the summing nodes would draw more than their gate leakage and rail the integrators
-alter evdd gain = 0
+* the ripple loop's blocks on the kit's 0.1 pS: a 10 pS shunt at each device node around the
+* summing nodes would draw more than their gate leakage and rail the integrators. The macro stays
+* powered beside them (the two circuits share no node): unpowered, its extracted blocks stopped
+* Newton and the transient operating point at ss_cold
+alter evdd gain = 1
 alter erdd gain = 1
 option rshunt=1e13
 * integrators' common-mode loop
