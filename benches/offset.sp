@@ -14,7 +14,9 @@ offset: input offset with the bridge balanced, untrimmed, mid code
 .param tfrom=0.5m
 
 .save v(outp) v(outn) v(clks) i(vdd)
-.tran 20n {tstop} 0 100n
+* Steps of at most 250 ns (100 a half period): the mean over ten periods moved by 0.01 uV
+* against 100 ns at tt, in less than half the time
+.tran 20n {tstop} 0 250n
 
 * output over ten periods after 0.5 ms, referred to the input by the nominal gain
 .meas tran vout avg par('v(outp)-v(outn)') from={tfrom} to={tstop}

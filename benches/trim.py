@@ -42,7 +42,9 @@ def deck(code, production):
         lines += [f".temp {PRODUCTION['temp']:g}", f".param vdd={PRODUCTION['vdd']:g}"]
     else:
         lines += [f".param vdd={float(os.environ['SIGNOFF_VDD']):g}"]
-    lines += [".save v(outp) v(outn)", f".tran 20n {STOP} 0 100n",
+    # steps of at most 250 ns, 100 a half period: both means moved by 1.4e-5 of their value
+    # against 100 ns (ss_cold), in about half the time
+    lines += [".save v(outp) v(outn)", f".tran 20n {STOP} 0 250n",
               f".meas tran vplus avg par('v(outp)-v(outn)') from={PLUS_WINDOW[0]} to={PLUS_WINDOW[1]}",
               f".meas tran vminus avg par('v(outp)-v(outn)') from={MINUS_WINDOW[0]} to={MINUS_WINDOW[1]}",
               ".end"]
