@@ -50,3 +50,14 @@ operating point only, and the leak-return device still sinks all of the summing 
 The crossover then differs from the old bench's by the summing nodes' level, where that
 balance now settles, and the margin is that of one integrator either way. The bench now holds
 the copy's outputs at vicm this way and converges at every sign-off corner and crossing.
+
+**The unpowered macro, with the core drawn.** Once the OTA, CMFB and bias ran from their
+extracted layouts, the whole sign-off of ccia lost every margin at ss_cold: the copy's runs failed
+Newton, gmin and source stepping and then the transient operating point ("timestep too small"),
+with every node of both circuits at NaN; the later runs were then misnumbered and read nothing.
+tt and ff_hot converged. During the copy's runs the macro sat at 0 V supply; a lone operating point
+of the copy at ss_cold, 1.08 V, failed the same way with the macro unpowered and converged by
+Newton with it powered (the two circuits share no node), so the unpowered extracted blocks stopped
+it. The copy's runs now keep the macro powered beside it; the macro's own runs are unchanged. The
+stb bench at tt, ss_cold and ff_hot (signoff sim, the three blocks extracted) then read pm_dm_a
+73.3 / 78.4 / 67.7 deg and pm_cmint_a 90.6 / 90.8 / 90.2 deg, the last equal to the table above.
