@@ -31,7 +31,7 @@ SOURCES = {
     "model_gain": "model against transistors",
     "trim_choice": "model, 2000 draws",
 }
-TRANSISTORS = "transistors: schematic, array extracted"
+TRANSISTORS = "transistors: array, OTA, CMFB, bias extracted"
 
 
 class ResultsError(Exception):

@@ -26,18 +26,19 @@ DC current (Gm3) into the first stage's outputs, ahead of CH2.
 ## Blocks
 
 Every block is a hand-written SPICE subcircuit under `ip/`, on the kit's devices only
-(sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rhigh, rppd). The schematics carry junction areas and
-estimated wire loads (kit `cparasitic`), except the array, which is drawn: its wire loads come
-from its extracted layout.
+(sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rhigh, rppd). Four blocks are drawn (the array, the
+OTA, the CMFB and the bias) and every bench of the macro simulates them from their extracted
+layouts; the ripple loop and the bias resistors are not drawn yet, and their schematics carry
+junction areas and estimated wire loads (kit `cparasitic`).
 
 | Block | File | Contents |
 |---|---|---|
 | `ccia` | `ip/ccia.sp` | Top level: the blocks below and the two 30 MOhm bias resistors |
 | `array` | `ip/array.sp`, `layout/array.py` | CH1, Cin, CH3, Cfb0, the two trim banks, trim switches, reset switches; drawn |
-| `ota` | `ip/ota.sp` | Cascoded PMOS-input first stage in weak inversion, CH2, NMOS common-source second stage, Miller capacitors, 10 pF between the outputs, a reset gate across the first stage's outputs |
-| `cmfb` | `ip/cmfb.sp` | Output common-mode feedback: the outputs' mean on a midpoint of two 10 MOhm resistors, one pair against vocm, into the OTA's load line |
+| `ota` | `ip/ota.sp`, `layout/ota.py` | Cascoded PMOS-input first stage in weak inversion, CH2, NMOS common-source second stage, Miller capacitors, 10 pF between the outputs, a reset gate across the first stage's outputs; drawn |
+| `cmfb` | `ip/cmfb.sp`, `layout/cmfb.py` | Output common-mode feedback: the outputs' mean on a midpoint of two 10 MOhm resistors, one pair against vocm, into the OTA's load line; drawn |
 | `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop, a degenerated Gm3 |
-| `bias` | `ip/bias.sp` | Reference diode on the ib pin and its filtered copy pb |
+| `bias` | `ip/bias.sp`, `layout/bias.py` | Reference diode on the ib pin and its filtered copy pb; drawn |
 | `chop` | `ip/chop.sp` | Transmission-gate chopper of the OTA and the ripple loop, sized by its parent |
 | `rbias` | `ip/rbias.sp` | 30 MOhm of rhigh in six pieces |
 
@@ -48,6 +49,17 @@ places the kit's PCells: Cin and Cfb0 in a 6 x 7 common-centroid matrix inside a
 the banks below it, and the choppers with their halves mirrored.
 
 ![Array layout](doc/array_layout.png)
+
+The OTA, the CMFB and the bias are drawn the same way, one short script each on the helpers in
+`layout/draw.py`. The OTA's input pair is a cross-coupled quad of fingers with dummies at the row
+ends, its loads and cascodes are interdigitated, CH2's halves and the Miller capacitors with
+their zero resistors are mirrored about the axis, and the clocks stay off the summing-node inputs
+and d1p/d1n; the CMFB's sense devices and the bias diodes are common-centroid; each block has its
+substrate and well ties around it. Areas: array 62687, OTA 21301, CMFB 18823, bias 3115 um^2.
+Each drawn block has its own configuration (`signoff/BLOCK.toml`: DRC, LVS, extraction, one
+bench and one planted layout fault).
+
+![OTA layout](doc/ota_layout.png) ![CMFB layout](doc/cmfb_layout.png) ![Bias layout](doc/bias_layout.png)
 
 ## Ports
 
@@ -74,49 +86,64 @@ quantisation is +-0.25 % of gain.
 The datasheet, `doc/datasheet.md`, gives every row at each corner with its source, the model
 beside the transistors, the noise by part and its largest devices, the chopper-edge spikes, the
 production trim step by step and the main curves. The table below repeats the worst figure of
-each row from the same run, `make signoff` at commit aa27ed7: the array extracted from its drawn
-layout, the other blocks from their schematics, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
-passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). Both configurations end in SIGNOFF
-PASS, and both planted circuit faults are caught.
+each row from the same run, `signoff run signoff/ccia.toml` at commit 16df1e9: the array, the OTA,
+the CMFB and the bias extracted from their drawn layouts, the ripple loop and the bias resistors
+from their schematics, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot
+(ff, 1.32 V, 70 C, passives bcs). It ended in SIGNOFF PASS with both planted circuit faults
+caught.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.983 | ff_hot | transistors |
-| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.984 | ff_hot | transistors |
-| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.968 | ff_hot | transistors, 5 samples a corner |
-| Gain after trim, stretch | 19.94 to 20.06 | 19.968 | ff_hot | transistors, 5 samples a corner |
-| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -12.1 uV | ff_hot | transistors, 20 samples a corner |
+| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.983 | ff_hot | transistors |
+| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.981 | ff_hot | transistors, 5 samples a corner |
+| Gain after trim, stretch | 19.94 to 20.06 | 19.981 | ff_hot | transistors, 5 samples a corner |
+| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -18.6 uV | ff_hot | transistors, 20 samples a corner |
 | Ripple loop settling, 2 mV OTA offset | 1 ms | 0.175 ms | tt, ss_cold | transistors |
-| Reversed ripple over first ripple | 18 % | 6.5 % | ff_hot | transistors |
-| Output ripple, 1 to 2 ms | 12 mVpp | 1.62 mVpp | ss_cold | transistors |
-| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0044 mV/ms | ss_cold | transistors |
+| Reversed ripple over first ripple | 18 % | 4.8 % | ff_hot | transistors |
+| Output ripple, 1 to 2 ms | 12 mVpp | 1.65 mVpp | ss_cold | transistors |
+| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0050 mV/ms | ss_cold | transistors |
+| OTA offset that the ripple bench ran with (own row) | at least 2 mV in size | 2.34 mV | ss_cold | transistors, skewed copy of the extracted OTA |
 | Input impedance | 2 MOhm | 2.60 MOhm | ss_cold | transistors |
-| Input noise at 100 Hz | 100 nV/rtHz | 57.4 nV/rtHz | ff_hot | model, estimate from .noise |
-| Input noise at 100 Hz, design target at tt (own row) | 45 nV/rtHz | 43.8 nV/rtHz | tt | model, estimate from .noise |
-| Input noise at 100 Hz, design target (own row) | 60 nV/rtHz | 57.4 nV/rtHz | ff_hot | model, estimate from .noise |
-| Phase margin, differential, held straight or crossed | 50 deg | 68.1 deg | ff_hot | transistors |
-| Phase margin, weaker common-mode loop | 50 deg | 71.8 deg | ff_hot | transistors |
+| Input noise at 100 Hz | 100 nV/rtHz | 56.8 nV/rtHz | ff_hot | model, estimate from .noise |
+| Input noise at 100 Hz, design target at tt (own row) | 45 nV/rtHz | 43.6 nV/rtHz | tt | model, estimate from .noise |
+| Input noise at 100 Hz, design target (own row) | 60 nV/rtHz | 56.8 nV/rtHz | ff_hot | model, estimate from .noise |
+| Phase margin, differential, held straight or crossed | 50 deg | 67.5 deg | ff_hot | transistors |
+| Phase margin, weaker common-mode loop | 50 deg | 70.5 deg | ff_hot | transistors |
 | Supply current | 50 uA | 41.6 uA | tt | transistors |
 | Model against transistors, gain | 0.3 % | 0.14 % | ss_cold | model and transistors |
 | Trim choice over the model's 2000 draws | 0 misses | 0 | every corner | model |
-| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.85 mV | ff_hot | transistors |
-| Output common mode minus vocm at +20 mV and -20 mV (own rows) | +-50 mV | 3.5 mV | ss_cold | transistors |
-| Chopper-edge spike of the output at 10 mV (own row) | 20 mV | 16.9 mV | ss_cold | transistors |
-| Array alone, Cin over Cfb at code 16 | 19.4 to 20.6 | 20.029 | ss_cold | extracted layout (`signoff/array.toml`) |
+| Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.55 mV | ff_hot | transistors |
+| Output common mode minus vocm at +20 mV and -20 mV (own rows) | +-50 mV | 3.6 mV | ss_cold | transistors |
+| Chopper-edge spike of the output at 10 mV (own row) | 20 mV | 16.7 mV | ss_cold | transistors |
 
-"Transistors" means the whole macro in ngspice with the extracted array. The common-mode margin
-is the lesser of the output CMFB loop and the ripple loop's integrator loop, which has 90 deg at
-every corner. The noise is an estimate: `.noise` with the choppers held at 20 kHz and its odd
-harmonics, each part folded by the model. The 2 mV OTA offset of the ripple bench comes from a
-width skew of 0.08 on the input pair (-2.52, -2.34 and -2.81 mV at tt, ss_cold and ff_hot, from
-the model bench's block run). At +-20 mV of input the spike is at most 32.9 mV (ss_cold), and the
-output is back within 1 mV of its level 2.4 us after an edge at the most; the datasheet gives
-the sampling window. The supply current is 33.3, 41.6 and 49.8 uA at 1.6, 2.0 and 2.4 uA into ib
-(tt).
+"Transistors" means the whole macro in ngspice with the array, OTA, CMFB and bias extracted. The
+common-mode margin is the lesser of the output CMFB loop and the ripple loop's integrator loop,
+which has 90 deg at every corner. The noise is an estimate: `.noise` with the choppers held at
+20 kHz and its odd harmonics, each part folded by the model. The 2 mV OTA offset of the ripple
+bench comes from a width skew of 0.08 on the p-side input fingers, written into a copy of the
+extracted OTA's netlist (`model/skew.py`, run by `benches/skewed.py`); the bench prints the
+offset it ran with: -2.52, -2.34 and -2.81 mV at tt, ss_cold and ff_hot. The macro's own OTA
+carries no skew. At +-20 mV of input the spike is at most 32.5 mV (ss_cold), and the output is
+back within 1 mV of its level 2.5 us after an edge at the most; the datasheet gives the sampling
+window.
+
+Each drawn block's own configuration, from `signoff run` on it (extracted layout, tt / ss_cold /
+ff_hot, each at commit 16df1e9, each SIGNOFF PASS with its planted fault caught):
+
+| Block | Row | Limit | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|---|
+| array | Cin over Cfb at code 16, array_ratio | 19.4 to 20.6 | 20.027 | 20.029 | 20.024 | 62687 um^2 |
+| ota | DC gain a0_db, ota_a0 | at least 80 dB | 91.1 | 92.6 | 85.0 | 21301 um^2 |
+| cmfb | cm_error_mv, cmfb_cm_error | +-50 mV | -0.005 | 0.004 | 0.001 | 18823 um^2 |
+| bias | unit_ua, one pb unit, bias_unit | 0.9 to 1.1 uA | 1.006 | 0.996 | 1.014 | 3115 um^2 |
 
 The crossings of the specification's ranges that the corners leave out are recorded in
 `doc/crossings.md` (`make crossings`, outside CI). A clocked millisecond of the whole circuit
-(`make sim`) took 30 s on one thread at tt with the extracted array.
+(`make sim`) took about 105 s on one thread at tt with the four blocks extracted (three such runs
+side by side, below). The supply current is 33.3, 41.6 and 49.8 uA at 1.6, 2.0 and 2.4 uA into ib
+(`signoff sim signoff/ccia.toml clocked --corner tt --at=ibias=1.6u,2u,2.4u`, at commit 16df1e9),
+with the gain 19.999, 19.997 and 19.992.
 
 ## Tools
 
@@ -128,11 +155,11 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 
 | Command | What it does |
 |---|---|
-| `make test` | Unit tests, the array's layout, then `signoff run` on every configuration in `signoff/` (the test command) |
-| `make layout` | Draws the array into `build/layout/array.gds` |
-| `make layout-png` | Writes the picture `doc/array_layout.png` from the layout |
-| `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current, chopper-edge spike; draws the array first |
-| `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI; draws the array first |
+| `make test` | Unit tests, the drawn blocks' layouts, then `signoff run` on every configuration in `signoff/` (the test command) |
+| `make layout` | Draws the array, OTA, CMFB and bias into `build/layout/BLOCK.gds` |
+| `make layout-png` | Writes the pictures `doc/BLOCK_layout.png` from the layouts |
+| `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current, chopper-edge spike; draws the blocks first |
+| `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI; draws the blocks first |
 | `make reset-off` | The ripple bench with rst never raised, at tt |
 | `make plots` | Generates the datasheet's plots and its results tables from the last `make signoff`, running the sign-off of ccia first where there is none |
 | `signoff sim signoff/ccia.toml BENCH --corner tt` | One bench at one corner while designing |
@@ -147,14 +174,16 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took 
 | `clocked` | deck and `benches/spike_post.py` | gain, zin_mohm, idd_ua, idd_held_ua (clocks held), sum_cm_mv (summing nodes' mean minus vicm at 25 us); from the waveform over 0.5 to 1 ms: spike_mv (largest excursion of the differential output from its median), spike_us (longest time after a clock edge until the output stays within 1 mV of where that half period ends), chop_amp_mv (output at 20 kHz) |
 | `clocked20` | deck and `benches/spike_post.py` | gain from +20 mV then -20 mV in one transient, the two outputs, cm_pos_mv and cm_neg_mv (the outputs' mean minus vocm over each window), and the spike figures of each window |
 | `offset` | deck | vos_uv, the mean output over ten periods after 0.5 ms divided by 20 |
-| `ripple` | deck and `benches/ripple_post.py` | settle_ms, ripple_pp_mv, drift_mv_per_ms, overshoot_pct |
+| `ripple` | command `benches/skewed.py` with the ripple deck and `benches/ripple_post.py` | ota_offset_mv and ota_offset_abs_mv (the skewed OTA's input offset, `benches/ota_offset.sp`), then settle_ms, ripple_pp_mv, drift_mv_per_ms, overshoot_pct |
 | `stb` | deck and `benches/stb_post.py` | pm_dm_a/b, pm_cmout_a/b, pm_cmint_a/b, pm_cm_a/b (the lesser common-mode loop) and the crossovers |
 | `trim` | command `benches/trim.py` | gain_production, code, gain (one transient from +10 to -10 mV at each step) |
 | `model` | command `benches/model.py` | the block values at the corner; gain16 (model) against gain16_transistors (code 16, two-point from +-10 mV, simulated by the same bench) and gain_err_pct; trim_misses over 2000 draws; the ripple model's rrl_* figures; the offset model's offset_* figures |
 | `noise` | command `benches/noise.py` | vn_nv and its parts rb_nv, ota_nv, rrl_nv, array_nv (`.noise` with the choppers held at 20 kHz and its odd harmonics to 420 kHz, each part folded by `model/noise.py`), bench_nv (bridge arms, left out), rhigh_thermal_ratio (one bias-resistor piece against 4kT/R; the bench fails outside 0.95 to 1.05), top1_nv to top5_nv (the five largest devices, folded and input-referred, named in its log) |
 | `array_ratio` | deck, in `signoff/array.toml` | ratio, Cin over Cfb at code 16 through the held choppers |
-| `ota_skew` | deck | vos_mv of the OTA at the ripple bench's skew |
-| `ripple_noreset` | deck and `benches/ripple_post.py` | the ripple figures with rst never raised |
+| `ripple_noreset` | as `ripple` | the OTA offset and the ripple figures with rst never raised |
+| `ota_gain` | deck, in `signoff/ota.toml` | a0_db, the OTA's differential DC gain with the choppers held, in its surroundings |
+| `cmfb_sense` | deck, in `signoff/cmfb.toml` | cm_error_mv, the common-mode shift that restores cmc with the outputs at vocm +- 0.2 V |
+| `bias_copy` | deck, in `signoff/bias.toml` | unit_ua, one pb unit cell's current with 2 uA out of ib |
 
 Every bench of the macro feeds it from a 1 kOhm bridge on its own supply, drives the clocks
 through 1 kOhm with 10 ns edges (first edge at 25 us), holds rst high through the operating point
@@ -165,12 +194,15 @@ common-mode loop on a copy of the ripple loop's blocks, and reads each margin at
 
 ## Open items
 
-Every row of the specification and every row of the project's own is met at every corner, and
-each of the three planted faults (a Cin unit wired to the other side in the layout, the bias
-resistors a tenth as long, the Miller capacitors a tenth of their side) is caught by its row. Only
-the capacitor array is drawn. `signoff/pending` holds the rows of the six configurations whose
-blocks are not drawn yet (ota, cmfb, bias, rrl, rbias and the macro); their limits are in the
-project's copy of the lock, and no configuration includes them yet. The reset is required: with
-rst never raised the ripple loop does not settle (`doc/notes/reset-off.md`). The design review and
-what covers each finding are in `doc/design_review.rst`; design failures met on the way are in
-`doc/notes/`.
+Every row of the specification and every row of the project's own is met at every corner with
+the array, OTA, CMFB and bias extracted, and every planted fault is caught: in ccia the bias
+resistors a tenth as long (row noise) and the Miller capacitors a tenth of their side, written
+into the schematic and the drawn OTA alike (row pm_dm_a); in each drawn block's own configuration
+one slip in its layout script (a Cin unit wired to the other side, an input-pair finger's drain
+on the other side, and a bias diode's gate on the wrong track, each caught by LVS; the CMFB's
+midpoint line drawn onto outn's end of its string, caught by row cmfb_cm_error). The ripple
+loop, the bias resistors and the macro are not drawn yet: `signoff/pending` holds their rows
+(rrl_offset, rb, macro_gain), whose limits are in the project's copy of the lock. The reset is
+required: with rst never raised the ripple loop does not settle (`doc/notes/reset-off.md`). The
+design review and what covers each finding are in `doc/design_review.rst`; design failures met on
+the way are in `doc/notes/`.

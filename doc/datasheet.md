@@ -64,84 +64,86 @@ railed and the loop does not settle (see Limitations).
 The characteristics below are the rows of the sign-off, at the corners tt (typical, 1.2 V,
 27 C), ss_cold (slow, 1.08 V, 0 C, passives at their worst) and ff_hot (fast, 1.32 V, 70 C,
 passives at their best). Transistor rows simulate the whole macro in ngspice with the capacitor
-array extracted from its drawn layout and the other blocks from their schematics. The offset is
+array, the OTA, the CMFB and the bias extracted from their drawn layouts, and the ripple loop and
+the bias resistors from their schematics. The offset is
 the mean plus and minus three sigma of 20 fixed-seed mismatch samples at each corner, and the
 trimmed gain covers 5 samples at each corner, with the code chosen at 27 C on the same sample and
 held. Model rows come from the Python model, whose every parameter comes from block simulations
 that its bench runs at the same corner.
 
 <!-- results table: written by doc/plots.py (make plots); do not edit by hand -->
-Made from `signoff run signoff/ccia.toml, commit aa27ed7, 2026-12-22`.
+Made from `signoff run signoff/ccia.toml, commit 16df1e9, 2026-12-22`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|
-| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.997 |  |  | 19.997 | transistors: schematic, array extracted |
-| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.997 | 19.991 | 19.983 | 19.983 | transistors: schematic, array extracted |
-| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.978 to 19.995 | 19.971 to 19.988 | 19.968 to 19.983 | 19.968 | transistors: schematic, array extracted |
-| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.978 to 19.995 | 19.971 to 19.988 | 19.968 to 19.983 | 19.968 | transistors: schematic, array extracted |
-| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -6.9222 to 6.357 | -5.8813 to 4.7979 | -12.092 to 11.43 | -12.092 | transistors: schematic, array extracted |
-| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.175 | 0.175 | 0.12501 | 0.175 | transistors: schematic, array extracted |
-| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.9038 | 0.29727 | 6.5354 | 6.5354 | transistors: schematic, array extracted |
-| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.362 | 1.618 | 1.3222 | 1.618 | transistors: schematic, array extracted |
-| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0042917 | 0.0043672 | 0.00050818 | 0.0043672 | transistors: schematic, array extracted |
-| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8341 | 2.6014 | 3.1051 | 2.6014 | transistors: schematic, array extracted |
-| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.759 | 37.227 | 57.448 | 57.448 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.891 | 79.145 | 68.157 | 68.157 | transistors: schematic, array extracted |
-| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.859 | 79.113 | 68.126 | 68.126 | transistors: schematic, array extracted |
-| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 81.596 | 87.957 | 71.786 | 71.786 | transistors: schematic, array extracted |
-| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 81.596 | 87.957 | 71.786 | 71.786 | transistors: schematic, array extracted |
-| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.594 |  |  | 41.594 | transistors: schematic, array extracted |
-| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079773 | 0.13726 | 0.046564 | 0.13726 | model against transistors |
+| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.997 |  |  | 19.997 | transistors: array, OTA, CMFB, bias extracted |
+| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.997 | 19.991 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias extracted |
+| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias extracted |
+| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias extracted |
+| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -10.205 to 8.0807 | -8.4647 to 6.1464 | -18.588 to 15.031 | -18.588 | transistors: array, OTA, CMFB, bias extracted |
+| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.175 | 0.175 | 0.12501 | 0.175 | transistors: array, OTA, CMFB, bias extracted |
+| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.3119 | 0.017088 | 4.7783 | 4.7783 | transistors: array, OTA, CMFB, bias extracted |
+| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.4341 | 1.6512 | 1.4368 | 1.6512 | transistors: array, OTA, CMFB, bias extracted |
+| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0040145 | 0.0050493 | 0.0014592 | 0.0050493 | transistors: array, OTA, CMFB, bias extracted |
+| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8398 | 2.6042 | 3.1104 | 2.6042 | transistors: array, OTA, CMFB, bias extracted |
+| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.606 | 37.214 | 56.775 | 56.775 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.322 | 78.427 | 67.689 | 67.689 | transistors: array, OTA, CMFB, bias extracted |
+| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.219 | 78.359 | 67.541 | 67.541 | transistors: array, OTA, CMFB, bias extracted |
+| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 81.154 | 87.924 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias extracted |
+| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 81.154 | 87.924 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias extracted |
+| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.595 |  |  | 41.595 | transistors: array, OTA, CMFB, bias extracted |
+| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079343 | 0.13672 | 0.049765 | 0.13672 | model against transistors |
 | Model mismatch draws where the production trim picks a code other than the one that minimises the gain error (model) | at most 0 | 0 | 0 | 0 | 0 | model, 2000 draws |
-| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.1272 | -0.11685 | 0.84765 | 0.84765 | transistors: schematic, array extracted |
-| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.998 | 19.992 | 19.984 | 19.984 | transistors: schematic, array extracted |
-| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -1.991 | 3.3758 | -0.28995 | 3.3758 | transistors: schematic, array extracted |
-| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -1.7939 | 3.5347 | -0.1481 | 3.5347 | transistors: schematic, array extracted |
-| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 14.216 | 16.941 | 12.558 | 16.941 | transistors: schematic, array extracted |
-| Input-referred noise at 100 Hz, design target at the typical corner: .noise folded by the model (model) | at most 45 nV/rtHz | 43.759 |  |  | 43.759 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.759 | 37.227 | 57.448 | 57.448 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.06065 | -0.1325 | 0.5501 | 0.5501 | transistors: array, OTA, CMFB, bias extracted |
+| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.998 | 19.992 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias extracted |
+| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -1.9833 | 3.4253 | -0.35835 | 3.4253 | transistors: array, OTA, CMFB, bias extracted |
+| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -1.79 | 3.5791 | -0.21845 | 3.5791 | transistors: array, OTA, CMFB, bias extracted |
+| Size of the OTA offset that the ripple bench runs with, from the input-pair skew written into its netlist (extracted OTA) | at least 2 mV | 2.5201 | 2.3361 | 2.8116 | 2.3361 | transistors: array, OTA, CMFB, bias extracted |
+| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 13.998 | 16.709 | 12.404 | 16.709 | transistors: array, OTA, CMFB, bias extracted |
+| Input-referred noise at 100 Hz, design target at the typical corner: .noise folded by the model (model) | at most 45 nV/rtHz | 43.606 |  |  | 43.606 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.606 | 37.214 | 56.775 | 56.775 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
 
 The model's figures beside the transistor benches' (the model bench and the rows' benches of the same run; the transistor offset sigma is the row's 3-sigma span over 6):
 
 | Figure | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| Gain at code 16, 10 mV, two-point | 20.013 | 19.997 | 20.018 | 19.99 | 19.995 | 19.986 |
+| Gain at code 16, 10 mV, two-point | 20.013 | 19.997 | 20.018 | 19.99 | 19.995 | 19.985 |
 | Ripple loop settling (ms) | 0.175 | 0.175 | 0.175 | 0.175 | 0.175 | 0.12501 |
-| Reversed ripple (%) | 0 | 1.9038 | 0 | 0.29727 | 1.2877 | 6.5354 |
-| Output ripple, 1 to 2 ms (mVpp) | 1.2719 | 1.362 | 1.2657 | 1.618 | 1.3006 | 1.3222 |
-| Input offset, mean (uV) | 0 | -0.2826 | 0 | -0.5417 | 0 | -0.33109 |
-| Input offset, sigma (uV) | 1.9779 | 2.2132 | 1.5745 | 1.7799 | 4.0257 | 3.9203 |
+| Reversed ripple (%) | 0 | 1.3119 | 0 | 0.017088 | 1.2693 | 4.7783 |
+| Output ripple, 1 to 2 ms (mVpp) | 1.2719 | 1.4341 | 1.2657 | 1.6512 | 1.3007 | 1.4368 |
+| Input offset, mean (uV) | 0 | -1.0622 | 0 | -1.1592 | 0 | -1.7787 |
+| Input offset, sigma (uV) | 1.9825 | 3.0476 | 1.5778 | 2.4352 | 4.0359 | 5.6033 |
 
 The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rtHz):
 
 | Part | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bias resistors | 33.205 | 26.414 | 45.506 |
-| OTA, CMFB and bias | 26.527 | 24.038 | 32.722 |
-| Ripple loop | 8.3821 | 6.8834 | 11.073 |
-| Array switches | 6.1905 | 7.933 | 6.0089 |
-| Total | 43.759 | 37.227 | 57.448 |
+| Bias resistors | 33.196 | 26.407 | 45.493 |
+| OTA, CMFB and bias | 26.281 | 24.023 | 31.53 |
+| Ripple loop | 8.3971 | 6.8951 | 11.114 |
+| Array switches | 6.1889 | 7.9311 | 6.0081 |
+| Total | 43.606 | 37.214 | 56.775 |
 
 The five largest devices, each folded to 100 Hz over the computed harmonics and referred to the input (noise bench of the same run, nV/rtHz):
 
 | Rank | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 | xota.xinn 17.02 | xota.xinn 15.39 | xota.xinn 21.32 |
-| 2 | xota.xinp 17.02 | xota.xinp 15.39 | xota.xinp 21.32 |
-| 3 | xrbn.xr1 12.74 | xrbn.xr1 11.09 | xrbn.xr1 15.66 |
-| 4 | xrbp.xr1 12.74 | xrbp.xr1 11.09 | xrbp.xr1 15.66 |
-| 5 | xrbn.xr2 10.4 | xrbn.xr2 8.527 | xrbn.xr2 13.77 |
+| 1 | xrbp.xr1 12.74 | xrbp.xr1 11.09 | xrbp.xr1 15.66 |
+| 2 | xrbn.xr1 12.74 | xrbn.xr1 11.09 | xrbn.xr1 15.66 |
+| 3 | xrbp.xr2 10.39 | xrbp.xr2 8.524 | xrbp.xr2 13.76 |
+| 4 | xrbn.xr2 10.39 | xrbn.xr2 8.523 | xrbn.xr2 13.76 |
+| 5 | xrbp.xr3 8.989 | xrbp.xr3 6.919 | xrbp.xr3 12.7 |
 
 Chopper-edge spikes and the output common mode (clocked and clocked20 benches of the same run, transistors):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Spike at 10 mV (mV) | 14.216 | 16.941 | 12.558 |
-| Back within 1 mV after an edge, 10 mV (us) | 1.74 | 0.97 | 1.93 |
-| Spike at +-20 mV (mV) | 28.419 | 32.878 | 25.757 |
-| Back within 1 mV after an edge, +-20 mV (us) | 2.42 | 2.29 | 2.43 |
-| Output common mode minus vocm at +20 mV (mV) | -1.991 | 3.3758 | -0.28995 |
-| Output common mode minus vocm at -20 mV (mV) | -1.7939 | 3.5347 | -0.1481 |
+| Spike at 10 mV (mV) | 13.998 | 16.709 | 12.404 |
+| Back within 1 mV after an edge, 10 mV (us) | 1.76 | 0.97 | 1.965 |
+| Spike at +-20 mV (mV) | 28.033 | 32.46 | 25.476 |
+| Back within 1 mV after an edge, +-20 mV (us) | 2.455 | 2.345 | 2.47 |
+| Output common mode minus vocm at +20 mV (mV) | -1.9833 | 3.4253 | -0.35835 |
+| Output common mode minus vocm at -20 mV (mV) | -1.79 | 3.5791 | -0.21845 |
 <!-- end of results table -->
 
 ## Chopper edges and the sampling window
@@ -150,7 +152,7 @@ At each clock edge the feedback chopper CH3 swaps the outer plates of the feedba
 each output must supply about Cfb times its own voltage within the clock edge. The OTA carries
 5 pF each way between its outputs (10 pF in all), which shares that charge with the loads. The
 differential output still dips towards zero at every edge, by the spike in the table above, and
-is back within 1 mV of where the half period ends after the time given there (at most 2.4 us over
+is back within 1 mV of where the half period ends after the time given there (at most 2.5 us over
 the corners, 3.1 us at the crossings in `doc/crossings.md`). A following ADC should sample the
 output in the last 20 us of each 25 us half period, that is from 5 us after a clock edge until
 the next edge. Averaged over a whole period the dips cost no gain that the rows do not already
@@ -165,13 +167,13 @@ run named under Characteristics).
 
 Every current in the macro is a copy of the current drawn out of ib, so the supply current scales
 with it. The clocked bench at tt (`signoff sim signoff/ccia.toml clocked --corner tt
---at=ibias=1.6u,2u,2.4u`, schematic with the array extracted, commit d0647cd) gives:
+--at=ibias=1.6u,2u,2.4u`, with the array, OTA, CMFB and bias extracted, commit 16df1e9) gives:
 
 | ib | Supply current | Gain at 10 mV | Spike at 10 mV |
 |---|---|---|---|
-| 1.6 uA | 33.3 uA | 19.999 | 13.2 mV |
-| 2.0 uA | 41.6 uA | 19.997 | 14.2 mV |
-| 2.4 uA | 49.8 uA | 19.992 | 15.3 mV |
+| 1.6 uA | 33.3 uA | 19.999 | 13.0 mV |
+| 2.0 uA | 41.6 uA | 19.997 | 14.0 mV |
+| 2.4 uA | 49.8 uA | 19.992 | 15.0 mV |
 
 The specification's 50 uA holds for ib up to 2.4 uA at tt.
 
@@ -186,8 +188,12 @@ alone must give the thermal noise of its DC resistance.
 The tables under Characteristics give the noise by part and the five largest devices. Most of it
 comes from the bias resistors, whose pieces nearest the summing nodes count most, and from the
 input pair. The pair (288u/1u a device, in weak inversion) adds its flicker noise at 20 kHz, its
-channel noise and its gate-tunnelling current. The ripple loop adds little, because its Gm3
-reaches the first stage's outputs at only 0.033 to 0.044 of the input pair's transconductance.
+channel noise and its gate-tunnelling current. The extracted OTA holds the pair as its drawn
+fingers, each a device of its own, so no pair device is among the five largest: the pair's share
+sits in the "OTA, CMFB and bias" part (17.0 nV/rtHz a side at tt in the sign-off at commit aa27ed7,
+where the pair was one schematic device each side).
+The ripple loop adds little, because its Gm3 reaches the first stage's outputs at only 0.033 to
+0.044 of the input pair's transconductance.
 
 ## Model against transistors
 
@@ -260,13 +266,35 @@ The capacitor array is drawn by a KLayout script (`make layout`) from the kit's 
 Cfb0 sit in a 6 x 7 common-centroid matrix inside a ring of dummies, the trim banks below it, and
 the choppers with their halves mirrored. The layout is DRC clean and matches its schematic in
 LVS, and its own row (Cin over Cfb at code 16, extracted) is signed off by `signoff run
-signoff/array.toml`. The other blocks are not drawn.
+signoff/array.toml`.
+
+![OTA layout](ota_layout.png) ![CMFB layout](cmfb_layout.png) ![Bias layout](bias_layout.png)
+
+The OTA, the CMFB and the bias are drawn the same way. In the OTA the input pair is a
+cross-coupled quad of fingers with dummies at the row ends, the NMOS loads and the cascodes are
+interdigitated, CH2's halves and the Miller capacitors with their zero resistors are mirrored
+about the axis, and the clock wires stay off sp, sn, d1p and d1n; the CMFB's sense devices and the
+bias diodes are common-centroid, and each block has substrate and well ties around it. Each is DRC
+clean, matches its schematic in LVS and has its own signed-off row from its extracted layout:
+
+| Block | Area | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| array | 62687 um^2 | Cin over Cfb at code 16 (19.4 to 20.6) | 20.027 | 20.029 | 20.024 |
+| ota | 21301 um^2 | DC gain a0_db (at least 80 dB) | 91.1 | 92.6 | 85.0 |
+| cmfb | 18823 um^2 | cm_error_mv (+-50 mV) | -0.005 | 0.004 | 0.001 |
+| bias | 3115 um^2 | unit_ua, one pb unit (0.9 to 1.1 uA) | 1.006 | 0.996 | 1.014 |
+
+Each figure from `signoff run signoff/BLOCK.toml` at commit 16df1e9 on the block's extracted layout;
+each run ended in SIGNOFF PASS with its planted layout fault caught.
+
+The ripple loop and the bias resistors are not drawn yet.
 
 ## Limitations
 
 The noise figure is an estimate from `.noise` with the choppers held, not a periodic noise
-analysis. Only the capacitor array is drawn. The OTA, its common-mode loop, the ripple loop, the
-bias and the bias resistors are simulated from their schematics with estimated wire loads.
+analysis. The ripple loop and the bias resistors are not drawn yet: they are simulated from their
+schematics with estimated wire loads; the macro is not assembled, so no row comes from a flat
+extraction of the whole macro.
 
 The offset row rests on 20 mismatch samples a corner and the trimmed gain on 5, with fixed
 seeds. The crossings of the specification's ranges that the sign-off corners leave out (slow and
