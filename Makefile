@@ -14,7 +14,7 @@ sim: layout
 
 # drawn blocks: build/layout/BLOCK.gds from each block's KLayout script, and their pictures
 # doc/BLOCK_layout.png
-DRAWN := array ota cmfb bias
+DRAWN := array ota cmfb bias rbias
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout layout-png
 layout:

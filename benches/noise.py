@@ -74,7 +74,7 @@ def macro_deck(header, netlist):
     frequencies = f"lin {LAST_HARMONIC} {FCH:g} {LAST_HARMONIC * FCH:g}"
     lines = ["noise: macro with the choppers held straight",
              f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT}/ip/rbias.sp"', f'.include "{ROOT}/ip/ccia.sp"',
+             f'.include "{ROOT}/ip/ccia.sp"',
              "* bridge balanced, on its own supply; the .noise input in series with one arm",
              "vbridge bridge 0 {vdd}",
              "rtp bridge inpb 1k", "rbp inpb 0 1k", "rtn bridge inn 1k", "rbn inn 0 1k",

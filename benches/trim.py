@@ -32,7 +32,6 @@ def deck(code, production):
     lines = [f"trim gain run code={code}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-             f'.include "{ROOT}/ip/rbias.sp"',
              f'.include "{ROOT}/ip/ccia.sp"',
              f'.include "{ROOT}/benches/fixture.inc"',
              f".param vid={VID}", f".param vstep={2 * VID}", f".param tstep={STEP_AT}",

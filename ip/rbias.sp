@@ -8,11 +8,6 @@ xr3 r2 r3 vss rhigh w=0.5u l=1544u
 xr4 r3 r4 vss rhigh w=0.5u l=1544u
 xr5 r4 r5 vss rhigh w=0.5u l=1544u
 xr6 r5 b vss rhigh w=0.5u l=1544u
-
+* drawn (layout/rbias.py): every bench simulates its extracted layout, so the schematic carries no
 * wire loads
-xw1 r1 vss cparasitic c=2f
-xw2 r2 vss cparasitic c=2f
-xw3 r3 vss cparasitic c=2f
-xw4 r4 vss cparasitic c=2f
-xw5 r5 vss cparasitic c=2f
 .ends rbias

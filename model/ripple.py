@@ -57,7 +57,6 @@ STEPS_A_PERIOD = 400
 # Gm3's drains at the first stage's output level, 0.44 to 0.47 V
 D1_LEVEL = 0.45
 # the bias resistor is no cell of the library: its schematic
-RBIAS = Path(__file__).resolve().parent.parent / "ip" / "rbias.sp"
 
 
 @dataclass(frozen=True)
@@ -327,10 +326,11 @@ def sense_deck(header, netlist):
 RB_VALUES = ("rb_low", "rb_fch")
 
 
-def rbias_deck(header, rbias):
-    """One summing-node bias resistor from vicm, driven at one end."""
+def rbias_deck(header, netlist):
+    """One summing-node bias resistor from vicm, driven at one end (the netlist's rbias: the
+    extracted one where it is drawn)."""
     lines = ["ripple loop: bias resistor",
-             f'.include "{header}"', f'.include "{rbias}"',
+             f'.include "{header}"', f'.include "{netlist}"',
              f"va a 0 dc {blocks.VICM} ac 1", f"vb b 0 dc {blocks.VICM}",
              "xrb a b 0 rbias",
              ".control",
@@ -386,7 +386,7 @@ def run_blocks(folder, header, netlist, progress, skew=RIPPLE_SKEW, prefix="ripp
     values = {}
     values.update(run(folder, f"{prefix}_ota", ota_deck(header, skewed), OTA_VALUES, progress))
     values.update(run(folder, f"{prefix}_sense", sense_deck(header, netlist), SENSE_VALUES, progress))
-    values.update(run(folder, f"{prefix}_rbias", rbias_deck(header, RBIAS), RB_VALUES, progress))
+    values.update(run(folder, f"{prefix}_rbias", rbias_deck(header, netlist), RB_VALUES, progress))
     values.update(run(folder, f"{prefix}_reset", reset_deck(header, skewed), RESET_VALUES, progress))
     array = run(folder, f"{prefix}_array", blocks.array_deck(CODE, header, netlist), blocks.ARRAY_VALUES, progress)
     values.update(array)
