@@ -31,7 +31,7 @@ SOURCES = {
     "model_gain": "model against transistors",
     "trim_choice": "model, 2000 draws",
 }
-TRANSISTORS = "transistors: array, OTA, CMFB, bias extracted"
+TRANSISTORS = "transistors: array, OTA, CMFB, bias, Rb extracted"
 
 
 class ResultsError(Exception):

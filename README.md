@@ -26,10 +26,10 @@ DC current (Gm3) into the first stage's outputs, ahead of CH2.
 ## Blocks
 
 Every block is a hand-written SPICE subcircuit under `ip/`, on the kit's devices only
-(sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rhigh, rppd). Four blocks are drawn (the array, the
-OTA, the CMFB and the bias) and every bench of the macro simulates them from their extracted
-layouts; the ripple loop and the bias resistors are not drawn yet, and their schematics carry
-junction areas and estimated wire loads (kit `cparasitic`).
+(sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rhigh, rppd). Five blocks are drawn (the array, the
+OTA, the CMFB, the bias and the bias resistor) and every bench of the macro simulates them from
+their extracted layouts; the ripple loop is not drawn yet, and its schematic carries junction
+areas and estimated wire loads (kit `cparasitic`).
 
 | Block | File | Contents |
 |---|---|---|
@@ -40,7 +40,7 @@ junction areas and estimated wire loads (kit `cparasitic`).
 | `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop, a degenerated Gm3 |
 | `bias` | `ip/bias.sp`, `layout/bias.py` | Reference diode on the ib pin and its filtered copy pb; drawn |
 | `chop` | `ip/chop.sp` | Transmission-gate chopper of the OTA and the ripple loop, sized by its parent |
-| `rbias` | `ip/rbias.sp` | 30 MOhm of rhigh in six pieces |
+| `rbias` | `ip/rbias.sp`, `layout/rbias.py` | 30 MOhm of rhigh in six pieces; drawn |
 
 Each trim bank is 31 units of 20 fF on one Metal5 plate, behind a 69 fF series capacitor from the
 summing node, so one unit adds an LSB of 2.0 fF (0.50 % of Cfb) and the wiring of the drawn bank
@@ -50,16 +50,18 @@ the banks below it, and the choppers with their halves mirrored.
 
 ![Array layout](doc/array_layout.png)
 
-The OTA, the CMFB and the bias are drawn the same way, one short script each on the helpers in
+The OTA, the CMFB, the bias and the bias resistor are drawn the same way, one short script each on the helpers in
 `layout/draw.py`. The OTA's input pair is a cross-coupled quad of fingers with dummies at the row
 ends, its loads and cascodes are interdigitated, CH2's halves and the Miller capacitors with
 their zero resistors are mirrored about the axis, and the clocks stay off the summing-node inputs
 and d1p/d1n; the CMFB's sense devices and the bias diodes are common-centroid; each block has its
-substrate and well ties around it. Areas: array 62687, OTA 21301, CMFB 18823, bias 3115 um^2.
+substrate and well ties around it. The bias resistor is six rhigh pieces, each one PCell folded into
+ten legs, so that its extraction holds six devices as the schematic does. Areas: array 62687, OTA
+21301, CMFB 18823, bias 3115, bias resistor 7375 um^2.
 Each drawn block has its own configuration (`signoff/BLOCK.toml`: DRC, LVS, extraction, one
 bench and one planted layout fault).
 
-![OTA layout](doc/ota_layout.png) ![CMFB layout](doc/cmfb_layout.png) ![Bias layout](doc/bias_layout.png)
+![OTA layout](doc/ota_layout.png) ![CMFB layout](doc/cmfb_layout.png) ![Bias layout](doc/bias_layout.png) ![Bias resistor layout](doc/rbias_layout.png)
 
 ## Ports
 
@@ -86,9 +88,9 @@ quantisation is +-0.25 % of gain.
 The datasheet, `doc/datasheet.md`, gives every row at each corner with its source, the model
 beside the transistors, the noise by part and its largest devices, the chopper-edge spikes, the
 production trim step by step and the main curves. The table below repeats the worst figure of
-each row from the same run, `signoff run signoff/ccia.toml` at commit 16df1e9: the array, the OTA,
-the CMFB and the bias extracted from their drawn layouts, the ripple loop and the bias resistors
-from their schematics, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot
+each row from the same run, `signoff run signoff/ccia.toml` at commit 0f04f89: the array, the OTA,
+the CMFB, the bias and the bias resistors extracted from their drawn layouts, the ripple loop from
+its schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot
 (ff, 1.32 V, 70 C, passives bcs). It ended in SIGNOFF PASS with both planted circuit faults
 caught.
 
@@ -102,12 +104,12 @@ caught.
 | Ripple loop settling, 2 mV OTA offset | 1 ms | 0.175 ms | tt, ss_cold | transistors |
 | Reversed ripple over first ripple | 18 % | 4.8 % | ff_hot | transistors |
 | Output ripple, 1 to 2 ms | 12 mVpp | 1.65 mVpp | ss_cold | transistors |
-| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0050 mV/ms | ss_cold | transistors |
+| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0051 mV/ms | ss_cold | transistors |
 | OTA offset that the ripple bench ran with (own row) | at least 2 mV in size | 2.34 mV | ss_cold | transistors, skewed copy of the extracted OTA |
 | Input impedance | 2 MOhm | 2.60 MOhm | ss_cold | transistors |
-| Input noise at 100 Hz | 100 nV/rtHz | 56.8 nV/rtHz | ff_hot | model, estimate from .noise |
+| Input noise at 100 Hz | 100 nV/rtHz | 56.7 nV/rtHz | ff_hot | model, estimate from .noise |
 | Input noise at 100 Hz, design target at tt (own row) | 45 nV/rtHz | 43.6 nV/rtHz | tt | model, estimate from .noise |
-| Input noise at 100 Hz, design target (own row) | 60 nV/rtHz | 56.8 nV/rtHz | ff_hot | model, estimate from .noise |
+| Input noise at 100 Hz, design target (own row) | 60 nV/rtHz | 56.7 nV/rtHz | ff_hot | model, estimate from .noise |
 | Phase margin, differential, held straight or crossed | 50 deg | 67.5 deg | ff_hot | transistors |
 | Phase margin, weaker common-mode loop | 50 deg | 70.5 deg | ff_hot | transistors |
 | Supply current | 50 uA | 41.6 uA | tt | transistors |
@@ -116,8 +118,10 @@ caught.
 | Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.55 mV | ff_hot | transistors |
 | Output common mode minus vocm at +20 mV and -20 mV (own rows) | +-50 mV | 3.6 mV | ss_cold | transistors |
 | Chopper-edge spike of the output at 10 mV (own row) | 20 mV | 16.7 mV | ss_cold | transistors |
+| Bias resistor, extracted, from the model bench's block run (own row, stands in for rb) | at least 10 MOhm | 20.4 MOhm | ff_hot | extracted rbias |
 
-"Transistors" means the whole macro in ngspice with the array, OTA, CMFB and bias extracted. The
+"Transistors" means the whole macro in ngspice with the array, OTA, CMFB, bias and bias resistors
+extracted. The
 common-mode margin is the lesser of the output CMFB loop and the ripple loop's integrator loop,
 which has 90 deg at every corner. The noise is an estimate: `.noise` with the choppers held at
 20 kHz and its odd harmonics, each part folded by the model. The 2 mV OTA offset of the ripple
@@ -137,10 +141,18 @@ ff_hot, each at commit 16df1e9, each SIGNOFF PASS with its planted fault caught)
 | ota | DC gain a0_db, ota_a0 | at least 80 dB | 91.1 | 92.6 | 85.0 | 21301 um^2 |
 | cmfb | cm_error_mv, cmfb_cm_error | +-50 mV | -0.005 | 0.004 | 0.001 | 18823 um^2 |
 | bias | unit_ua, one pb unit, bias_unit | 0.9 to 1.1 uA | 1.006 | 0.996 | 1.014 | 3115 um^2 |
+| rbias | rb_mohm, rb | at least 10 MOhm | not run (below) | | | 7375 um^2 |
+
+The bias resistor's configuration (commit 0f04f89) ends in SIGNOFF OPEN: DRC, LVS, extraction and
+its planted layout fault pass, but signoff refuses the rb_value deck, because the locked row's
+corners set vdd and the deck never uses it; the resistor has no supply pin, and the reason that
+signoff asks for belongs on the locked row. `signoff/pending` holds it as a `tool:` row, and row
+rb_extracted of ccia stands in: 29.999, 39.884 and 20.362 MOhm at tt, ss_cold and ff_hot, from
+the extracted cell.
 
 The crossings of the specification's ranges that the corners leave out are recorded in
 `doc/crossings.md` (`make crossings`, outside CI). A clocked millisecond of the whole circuit
-(`make sim`) took about 105 s on one thread at tt with the four blocks extracted (three such runs
+(`make sim`) took about 105 s on one thread at tt with four blocks extracted (three such runs
 side by side, below). The supply current is 33.3, 41.6 and 49.8 uA at 1.6, 2.0 and 2.4 uA into ib
 (`signoff sim signoff/ccia.toml clocked --corner tt --at=ibias=1.6u,2u,2.4u`, at commit 16df1e9),
 with the gain 19.999, 19.997 and 19.992.
@@ -156,7 +168,7 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 | Command | What it does |
 |---|---|
 | `make test` | Unit tests, the drawn blocks' layouts, then `signoff run` on every configuration in `signoff/` (the test command) |
-| `make layout` | Draws the array, OTA, CMFB and bias into `build/layout/BLOCK.gds` |
+| `make layout` | Draws the array, OTA, CMFB, bias and bias resistor into `build/layout/BLOCK.gds` |
 | `make layout-png` | Writes the pictures `doc/BLOCK_layout.png` from the layouts |
 | `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current, chopper-edge spike; draws the blocks first |
 | `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI; draws the blocks first |
@@ -184,6 +196,7 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took 
 | `ota_gain` | deck, in `signoff/ota.toml` | a0_db, the OTA's differential DC gain with the choppers held, in its surroundings |
 | `cmfb_sense` | deck, in `signoff/cmfb.toml` | cm_error_mv, the common-mode shift that restores cmc with the outputs at vocm +- 0.2 V |
 | `bias_copy` | deck, in `signoff/bias.toml` | unit_ua, one pb unit cell's current with 2 uA out of ib |
+| `rb_value` | deck, in `signoff/rbias.toml` | rb_mohm, the DC resistance at 10 mV across it, b at 0.35 V |
 
 Every bench of the macro feeds it from a 1 kOhm bridge on its own supply, drives the clocks
 through 1 kOhm with 10 ns edges (first edge at 25 us), holds rst high through the operating point
@@ -201,8 +214,9 @@ into the schematic and the drawn OTA alike (row pm_dm_a); in each drawn block's 
 one slip in its layout script (a Cin unit wired to the other side, an input-pair finger's drain
 on the other side, and a bias diode's gate on the wrong track, each caught by LVS; the CMFB's
 midpoint line drawn onto outn's end of its string, caught by row cmfb_cm_error). The ripple
-loop, the bias resistors and the macro are not drawn yet: `signoff/pending` holds their rows
-(rrl_offset, rb, macro_gain), whose limits are in the project's copy of the lock. The reset is
+loop and the macro are not drawn yet: `signoff/pending` holds their rows (rrl_offset, macro_gain),
+whose limits are in the project's copy of the lock, and the bias resistor's row rb, whose deck
+signoff refuses (a `tool:` row; rb_extracted stands in). The reset is
 required: with rst never raised the ripple loop does not settle (`doc/notes/reset-off.md`). The
 design review and what covers each finding are in `doc/design_review.rst`; design failures met on
 the way are in `doc/notes/`.

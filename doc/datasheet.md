@@ -64,44 +64,45 @@ railed and the loop does not settle (see Limitations).
 The characteristics below are the rows of the sign-off, at the corners tt (typical, 1.2 V,
 27 C), ss_cold (slow, 1.08 V, 0 C, passives at their worst) and ff_hot (fast, 1.32 V, 70 C,
 passives at their best). Transistor rows simulate the whole macro in ngspice with the capacitor
-array, the OTA, the CMFB and the bias extracted from their drawn layouts, and the ripple loop and
-the bias resistors from their schematics. The offset is
+array, the OTA, the CMFB, the bias and the bias resistors extracted from their drawn layouts, and
+the ripple loop from its schematic. The offset is
 the mean plus and minus three sigma of 20 fixed-seed mismatch samples at each corner, and the
 trimmed gain covers 5 samples at each corner, with the code chosen at 27 C on the same sample and
 held. Model rows come from the Python model, whose every parameter comes from block simulations
 that its bench runs at the same corner.
 
 <!-- results table: written by doc/plots.py (make plots); do not edit by hand -->
-Made from `signoff run signoff/ccia.toml, commit 16df1e9, 2026-12-22`.
+Made from `signoff run signoff/ccia.toml, commit 0f04f89, 2026-12-22`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|
-| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.997 |  |  | 19.997 | transistors: array, OTA, CMFB, bias extracted |
-| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.997 | 19.991 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias extracted |
-| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias extracted |
-| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias extracted |
-| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -10.205 to 8.0807 | -8.4647 to 6.1464 | -18.588 to 15.031 | -18.588 | transistors: array, OTA, CMFB, bias extracted |
-| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.175 | 0.175 | 0.12501 | 0.175 | transistors: array, OTA, CMFB, bias extracted |
-| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.3119 | 0.017088 | 4.7783 | 4.7783 | transistors: array, OTA, CMFB, bias extracted |
-| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.4341 | 1.6512 | 1.4368 | 1.6512 | transistors: array, OTA, CMFB, bias extracted |
-| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0040145 | 0.0050493 | 0.0014592 | 0.0050493 | transistors: array, OTA, CMFB, bias extracted |
-| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8398 | 2.6042 | 3.1104 | 2.6042 | transistors: array, OTA, CMFB, bias extracted |
-| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.606 | 37.214 | 56.775 | 56.775 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.322 | 78.427 | 67.689 | 67.689 | transistors: array, OTA, CMFB, bias extracted |
-| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.219 | 78.359 | 67.541 | 67.541 | transistors: array, OTA, CMFB, bias extracted |
-| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 81.154 | 87.924 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias extracted |
-| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 81.154 | 87.924 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias extracted |
-| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.595 |  |  | 41.595 | transistors: array, OTA, CMFB, bias extracted |
-| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079343 | 0.13672 | 0.049765 | 0.13672 | model against transistors |
+| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.997 |  |  | 19.997 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.997 | 19.991 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -10.204 to 8.0805 | -8.4662 to 6.1449 | -18.587 to 15.031 | -18.587 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.175 | 0.175 | 0.12501 | 0.175 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.3114 | 0.021287 | 4.7768 | 4.7768 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.4354 | 1.6504 | 1.4368 | 1.6504 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.003961 | 0.0051063 | 0.0014459 | 0.0051063 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8398 | 2.6042 | 3.1104 | 2.6042 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.556 | 37.159 | 56.737 | 56.737 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.32 | 78.426 | 67.687 | 67.687 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.217 | 78.357 | 67.54 | 67.54 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 81.154 | 87.924 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 81.154 | 87.924 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.595 |  |  | 41.595 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079343 | 0.13669 | 0.04974 | 0.13669 | model against transistors |
 | Model mismatch draws where the production trim picks a code other than the one that minimises the gain error (model) | at most 0 | 0 | 0 | 0 | 0 | model, 2000 draws |
-| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.06065 | -0.1325 | 0.5501 | 0.5501 | transistors: array, OTA, CMFB, bias extracted |
-| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.998 | 19.992 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias extracted |
-| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -1.9833 | 3.4253 | -0.35835 | 3.4253 | transistors: array, OTA, CMFB, bias extracted |
-| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -1.79 | 3.5791 | -0.21845 | 3.5791 | transistors: array, OTA, CMFB, bias extracted |
-| Size of the OTA offset that the ripple bench runs with, from the input-pair skew written into its netlist (extracted OTA) | at least 2 mV | 2.5201 | 2.3361 | 2.8116 | 2.3361 | transistors: array, OTA, CMFB, bias extracted |
-| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 13.998 | 16.709 | 12.404 | 16.709 | transistors: array, OTA, CMFB, bias extracted |
-| Input-referred noise at 100 Hz, design target at the typical corner: .noise folded by the model (model) | at most 45 nV/rtHz | 43.606 |  |  | 43.606 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.606 | 37.214 | 56.775 | 56.775 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.06065 | -0.13255 | 0.5502 | 0.5502 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.998 | 19.992 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -1.9833 | 3.4253 | -0.35835 | 3.4253 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -1.7901 | 3.5791 | -0.2184 | 3.5791 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Bias resistor's DC resistance from the model bench's block run on the extracted rbias; stands in for row rb of its own configuration, which can't run (signoff/pending) | at least 10 MOhm | 29.999 | 39.884 | 20.362 | 20.362 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Size of the OTA offset that the ripple bench runs with, from the input-pair skew written into its netlist (extracted OTA) | at least 2 mV | 2.5201 | 2.3361 | 2.8116 | 2.3361 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 13.998 | 16.709 | 12.404 | 16.709 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Input-referred noise at 100 Hz, design target at the typical corner: .noise folded by the model (model) | at most 45 nV/rtHz | 43.556 |  |  | 43.556 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.556 | 37.159 | 56.737 | 56.737 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
 
 The model's figures beside the transistor benches' (the model bench and the rows' benches of the same run; the transistor offset sigma is the row's 3-sigma span over 6):
 
@@ -109,41 +110,41 @@ The model's figures beside the transistor benches' (the model bench and the rows
 |---|---|---|---|---|---|---|
 | Gain at code 16, 10 mV, two-point | 20.013 | 19.997 | 20.018 | 19.99 | 19.995 | 19.985 |
 | Ripple loop settling (ms) | 0.175 | 0.175 | 0.175 | 0.175 | 0.175 | 0.12501 |
-| Reversed ripple (%) | 0 | 1.3119 | 0 | 0.017088 | 1.2693 | 4.7783 |
-| Output ripple, 1 to 2 ms (mVpp) | 1.2719 | 1.4341 | 1.2657 | 1.6512 | 1.3007 | 1.4368 |
-| Input offset, mean (uV) | 0 | -1.0622 | 0 | -1.1592 | 0 | -1.7787 |
-| Input offset, sigma (uV) | 1.9825 | 3.0476 | 1.5778 | 2.4352 | 4.0359 | 5.6033 |
+| Reversed ripple (%) | 0 | 1.3114 | 0 | 0.021287 | 1.2693 | 4.7768 |
+| Output ripple, 1 to 2 ms (mVpp) | 1.2719 | 1.4354 | 1.2657 | 1.6504 | 1.3007 | 1.4368 |
+| Input offset, mean (uV) | 0 | -1.0618 | 0 | -1.1606 | 0 | -1.778 |
+| Input offset, sigma (uV) | 1.9825 | 3.0474 | 1.5778 | 2.4352 | 4.0359 | 5.6029 |
 
 The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rtHz):
 
 | Part | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Bias resistors | 33.196 | 26.407 | 45.493 |
-| OTA, CMFB and bias | 26.281 | 24.023 | 31.53 |
-| Ripple loop | 8.3971 | 6.8951 | 11.114 |
+| Bias resistors | 33.134 | 26.332 | 45.449 |
+| OTA, CMFB and bias | 26.278 | 24.02 | 31.526 |
+| Ripple loop | 8.3961 | 6.8944 | 11.112 |
 | Array switches | 6.1889 | 7.9311 | 6.0081 |
-| Total | 43.606 | 37.214 | 56.775 |
+| Total | 43.556 | 37.159 | 56.737 |
 
 The five largest devices, each folded to 100 Hz over the computed harmonics and referred to the input (noise bench of the same run, nV/rtHz):
 
 | Rank | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 | xrbp.xr1 12.74 | xrbp.xr1 11.09 | xrbp.xr1 15.66 |
-| 2 | xrbn.xr1 12.74 | xrbn.xr1 11.09 | xrbn.xr1 15.66 |
-| 3 | xrbp.xr2 10.39 | xrbp.xr2 8.524 | xrbp.xr2 13.76 |
-| 4 | xrbn.xr2 10.39 | xrbn.xr2 8.523 | xrbn.xr2 13.76 |
-| 5 | xrbp.xr3 8.989 | xrbp.xr3 6.919 | xrbp.xr3 12.7 |
+| 1 | xrbp.x4 12.67 | xrbp.x4 11.01 | xrbp.x4 15.6 |
+| 2 | xrbn.x4 12.67 | xrbn.x4 11.01 | xrbn.x4 15.6 |
+| 3 | xrbp.x1 10.36 | xrbp.x1 8.487 | xrbp.x1 13.74 |
+| 4 | xrbn.x1 10.36 | xrbn.x1 8.487 | xrbn.x1 13.74 |
+| 5 | xrbp.x2 8.982 | xrbp.x2 6.911 | xrbp.x2 12.69 |
 
 Chopper-edge spikes and the output common mode (clocked and clocked20 benches of the same run, transistors):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Spike at 10 mV (mV) | 13.998 | 16.709 | 12.404 |
-| Back within 1 mV after an edge, 10 mV (us) | 1.76 | 0.97 | 1.965 |
-| Spike at +-20 mV (mV) | 28.033 | 32.46 | 25.476 |
+| Back within 1 mV after an edge, 10 mV (us) | 1.765 | 0.97 | 1.965 |
+| Spike at +-20 mV (mV) | 28.033 | 32.455 | 25.478 |
 | Back within 1 mV after an edge, +-20 mV (us) | 2.455 | 2.345 | 2.47 |
 | Output common mode minus vocm at +20 mV (mV) | -1.9833 | 3.4253 | -0.35835 |
-| Output common mode minus vocm at -20 mV (mV) | -1.79 | 3.5791 | -0.21845 |
+| Output common mode minus vocm at -20 mV (mV) | -1.7901 | 3.5791 | -0.2184 |
 <!-- end of results table -->
 
 ## Chopper edges and the sampling window
@@ -268,7 +269,7 @@ the choppers with their halves mirrored. The layout is DRC clean and matches its
 LVS, and its own row (Cin over Cfb at code 16, extracted) is signed off by `signoff run
 signoff/array.toml`.
 
-![OTA layout](ota_layout.png) ![CMFB layout](cmfb_layout.png) ![Bias layout](bias_layout.png)
+![OTA layout](ota_layout.png) ![CMFB layout](cmfb_layout.png) ![Bias layout](bias_layout.png) ![Bias resistor layout](rbias_layout.png)
 
 The OTA, the CMFB and the bias are drawn the same way. In the OTA the input pair is a
 cross-coupled quad of fingers with dummies at the row ends, the NMOS loads and the cascodes are
@@ -283,17 +284,23 @@ clean, matches its schematic in LVS and has its own signed-off row from its extr
 | ota | 21301 um^2 | DC gain a0_db (at least 80 dB) | 91.1 | 92.6 | 85.0 |
 | cmfb | 18823 um^2 | cm_error_mv (+-50 mV) | -0.005 | 0.004 | 0.001 |
 | bias | 3115 um^2 | unit_ua, one pb unit (0.9 to 1.1 uA) | 1.006 | 0.996 | 1.014 |
+| rbias | 7375 um^2 | rb_mohm (at least 10 MOhm) | 29.999 | 39.884 | 20.362 |
 
 Each figure from `signoff run signoff/BLOCK.toml` at commit 16df1e9 on the block's extracted layout;
-each run ended in SIGNOFF PASS with its planted layout fault caught.
+each run ended in SIGNOFF PASS with its planted layout fault caught. The bias resistor's figures
+are row rb_extracted of the ccia run named under Characteristics (the model bench's block run on
+the extracted cell): its own configuration passes DRC, LVS, extraction and its layout fault at
+commit 0f04f89, but signoff refuses its rb_value deck, which never uses the corner's vdd (the
+resistor has no supply pin), so it ends in SIGNOFF OPEN with a `tool:` row in signoff/pending.
+The bias resistor is six rhigh pieces, each one PCell folded into ten legs.
 
-The ripple loop and the bias resistors are not drawn yet.
+The ripple loop is not drawn yet.
 
 ## Limitations
 
 The noise figure is an estimate from `.noise` with the choppers held, not a periodic noise
-analysis. The ripple loop and the bias resistors are not drawn yet: they are simulated from their
-schematics with estimated wire loads; the macro is not assembled, so no row comes from a flat
+analysis. The ripple loop is not drawn yet: it is simulated from its schematic with estimated
+wire loads; the macro is not assembled, so no row comes from a flat
 extraction of the whole macro.
 
 The offset row rests on 20 mismatch samples a corner and the trimmed gain on 5, with fixed
