@@ -17,11 +17,16 @@ sim: layout
 DRAWN := array ota cmfb bias rbias
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout layout-png
+# The kit's PCell library writes its preprocessed PCell code to fixed names in TMPDIR and deletes
+# them after loading, so two KLayout runs at once (sign-off builds faults side by side) collide:
+# each run gets a folder of its own.
 layout:
-	@set -e; for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py; done
+	@set -e; tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; \
+	for block in $(DRAWN); do TMPDIR=$$tmp $(KLAYOUT) -r layout/$$block.py; done
 
 layout-png: layout
-	@set -e; for block in $(DRAWN); do $(KLAYOUT) -rd cell=$$block -r layout/plot.py; done
+	@set -e; tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; \
+	for block in $(DRAWN); do TMPDIR=$$tmp $(KLAYOUT) -rd cell=$$block -r layout/plot.py; done
 
 # unit tests of the project's measurements and model, then the layout and sign-off of every configuration
 test: unit signoff
