@@ -40,7 +40,9 @@ signoff: layout
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-# ripple bench with rst never raised (design review R1); recorded in doc/notes/reset-off.md
+# ripple_noreset at tt: both integrators lifted (design review E1; figures with _lift07 and _liftvdd)
+# and rst never raised (R1; figures with _noreset); recorded in doc/notes/reset-off.md and
+# doc/notes/rrl-common-mode.md
 reset-off: layout
 	signoff sim signoff/ccia.toml ripple_noreset --corner tt --out build/reset-off
 

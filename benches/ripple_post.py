@@ -1,21 +1,37 @@
 #!/usr/bin/env python3
-"""Ripple figures from the ripple bench's waveform."""
+"""Ripple figures from the ripple bench's waveform.
+
+    python3 benches/ripple_post.py             ripple.dat: the ripple bench's figures
+    python3 benches/ripple_post.py CASE ... [--also CASE ...]
+        ripple_CASE.dat for each case: each figure as NAME_CASE, then each row figure (settle_ms,
+        ripple_pp_mv, drift_mv_per_ms, overshoot_pct) as the worst over the cases before --also;
+        the cases after it are printed only
+
+In the run folder; SIGNOFF_VDD gives the clock's threshold. Where a case's file also holds the
+integrator outputs (v(xdut.xrrl.intp), v(xdut.xrrl.intn)), int_cm_mv_CASE is their mean over the
+last clock period.
+"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 LIMIT_PP = 12e-3
+# figures of the rows, each worst where it is largest
+WORST = ("settle_ms", "ripple_pp_mv", "drift_mv_per_ms", "overshoot_pct")
+INTEGRATORS = ("v(xdut.xrrl.intp)", "v(xdut.xrrl.intn)")
+CASE = re.compile(r"^[a-z][a-z0-9]*$")
 
 
 class BadWaveform(Exception):
     pass
 
 
-def read_waveform(path):
-    """Time, differential output and clock from an ngspice wrdata file with vector names."""
+def read_columns(path):
+    """Column names and rows of an ngspice wrdata file with vector names (time first)."""
     path = Path(path)
     if not path.is_file():
         raise BadWaveform(f"{path}: no such file")
@@ -31,7 +47,48 @@ def read_waveform(path):
         raise BadWaveform(f"{path}: {len(data)} rows of {data.shape[1:] or '?'} columns, not a waveform")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise BadWaveform(f"{path}: values not finite or time not rising")
+    return names, data
+
+
+def read_waveform(path):
+    """Time, differential output and clock from an ngspice wrdata file with vector names."""
+    names, data = read_columns(path)
     return data[:, 0], data[:, names.index("vout")], data[:, names.index("v(clks)")]
+
+
+def integrator_level(path, vdd):
+    """Mean of the two integrator outputs over the last whole clock period, in mV; None where
+    the file does not hold them."""
+    names, data = read_columns(path)
+    if not all(name in names for name in INTEGRATORS):
+        return None
+    time, clock = data[:, 0], data[:, names.index("v(clks)")]
+    edges = falling_edges(time, clock, vdd / 2)
+    if len(edges) < 2:
+        raise BadWaveform(f"{path}: no whole clock period")
+    mean = 0.5 * (data[:, names.index(INTEGRATORS[0])] + data[:, names.index(INTEGRATORS[1])])
+    return _mean(time, mean, edges[-2], edges[-1]) * 1e3
+
+
+def case_figures(folder, cases, vdd, also=()):
+    """Each case's figures suffixed with its name, then the worst of each row figure over the
+    cases (not over the further cases in also)."""
+    if not cases:
+        raise BadWaveform("no case named")
+    values = {}
+    for case in [*cases, *also]:
+        if not CASE.match(case) or f"settle_ms_{case}" in values:
+            raise BadWaveform(f"case {case!r}: not a lower-case name, or named twice")
+        path = Path(folder) / f"ripple_{case}.dat"
+        print(f"ripple_post: reading {path}", file=sys.stderr)
+        found = figures(*read_waveform(path), vdd)
+        level = integrator_level(path, vdd)
+        if level is not None:
+            found["int_cm_mv"] = level
+        values.update({f"{name}_{case}": value for name, value in found.items()})
+    for name in WORST:
+        values[name] = max(values[f"{name}_{case}"] for case in cases)
+    return values
 
 
 def falling_edges(time, clock, threshold):
@@ -97,9 +154,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
     if vdd is None:
         sys.exit("ripple_post: SIGNOFF_VDD is not set")
-    print(f"ripple_post: reading {folder / 'ripple.dat'}", file=sys.stderr)
     try:
-        values = figures(*read_waveform(folder / "ripple.dat"), vdd)
+        if len(sys.argv) > 1:
+            words = sys.argv[1:]
+            split = words.index("--also") if "--also" in words else len(words)
+            values = case_figures(folder, words[:split], vdd, words[split + 1:])
+        else:
+            print(f"ripple_post: reading {folder / 'ripple.dat'}", file=sys.stderr)
+            values = figures(*read_waveform(folder / "ripple.dat"), vdd)
     except BadWaveform as error:
         sys.exit(f"ripple_post: {error}")
     for name, value in values.items():

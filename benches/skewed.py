@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Run a deck with the OTA's input pair skewed, and print the OTA offset that it ran with.
 
-    python3 benches/skewed.py DECK [POST]
+    python3 benches/skewed.py DECK [POST [ARG ...]]
 
 A command bench of the ccia configuration (signoff sets SIGNOFF_DIR, _HEADER, _NETLIST, _VDD and,
 under --at=skew=X, SIGNOFF_SKEW; the default is model.skew.RIPPLE_SKEW). In the run folder:
@@ -13,7 +13,7 @@ under --at=skew=X, SIGNOFF_SKEW; the default is model.skew.RIPPLE_SKEW). In the 
      less the .include of any cell that the netlist holds, its other includes inlined, and
      none of its .param lines for a name that the header sets (vdd: the corner's);
      every 'name = number' that it prints is passed on;
-  4. POST (a python script) in the run folder's environment, its figures passed on.
+  4. POST (a python script) with its ARGs in the run folder's environment, its figures passed on.
 Any failure of a step exits non-zero: the bench's figures are then void.
 """
 
@@ -123,8 +123,8 @@ def skew_value(environ):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        sys.exit("usage: skewed.py DECK [POST]")
+    if len(argv) < 2:
+        sys.exit("usage: skewed.py DECK [POST [ARG ...]]")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -145,8 +145,8 @@ def main(argv):
     except (RunError, skewing.SkewError) as error:
         sys.exit(f"skewed: {error}")
     sys.stdout.flush()
-    if len(argv) == 3:
-        done = subprocess.run([sys.executable, argv[2]], cwd=ROOT)
+    if len(argv) >= 3:
+        done = subprocess.run([sys.executable, *argv[2:]], cwd=ROOT)
         if done.returncode != 0:
             sys.exit(f"skewed: {argv[2]} failed (exit {done.returncode})")
 

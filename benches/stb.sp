@@ -102,7 +102,10 @@ xintcmfb intp intn rvicm intdrive rpb rvdd 0 rrl_cmfb
 xwirecmcontrol intdrive 0 cparasitic c=5f
 xgm3 intp intn rd1 rd1 rpb rvdd 0 rrl_gm3
 
-* loop break at the integrators' control node, between rrl_cmfb and the integrators
+* loop break at the integrators' control node, between rrl_cmfb and the integrators. That node
+* drives both halves of each integrator's class-AB control (xleakreturn draws current out of the
+* summing node, xpullin pushes it in; both inside rrl_integrator), so the break opens the whole
+* common-mode loop and pm_cmint is its margin where it sits in use, xpullin off.
 vbrkc intcontrol intdrive dc 0 ac 0
 iinjc 0 intdrive dc 0 ac 0
 

@@ -10,7 +10,10 @@ review of the signed-off design, which ran it whole and probed it at conditions 
 named. M1 and M2 were found while the Python model was built, and the change that M1 brought was reviewed in the same way: that review
 found no electrical fault and asked for the records that M1's row and ``doc/crossings.md`` now
 give. P1, P3 and P5 come from the review of the plan to draw the amplifier core (its other
-findings belong to blocks not drawn yet).
+findings belong to blocks not drawn yet). E1 to E3 come from the review of the margins revision,
+which ran the whole sign-off in a clean checkout and probed conditions that no row named, and Q1
+to Q5 from the review of the plan for revision 3 (a two-sided integrator loop, power-down and
+the chip-level views); Q3 to Q5 concern later work and are open.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +248,82 @@ findings belong to blocks not drawn yet).
      - The block row would not keep the budget that it claims
      - The row ota_a0 asks for 80 dB, 0.3 % up to a noise gain of 30.
      - Row ota_a0 (``ota_gain.a0_db``) on the extracted OTA
+   * - E1
+     - The ripple loop's integrators were held in common mode by a PMOS that can only draw
+       current out of each summing node, so only gate leakage (5-40 pA, about 2-20 V/s) pulled a
+       lift down. With both integrators lifted to 0.7 V the loop did not settle in 2 ms (90.9
+       mVpp at 1-2 ms at tt; 589 mVpp from vdd - 0.1 V; 390 mVpp with rst never raised), since
+       Gm3's tail leaves saturation with the integrators high.
+     - A latent loss of the offset correction after any event that lifts both integrators
+     - Class-AB control from rrl_cmfb's one control node: beside each leak-return PMOS, an NMOS
+       (0.15u/20u) from vdd into the summing node with its gate on that node. In use the gate
+       sits 0.13-0.22 V below the summing node and the NMOS is off (about 4 pA at ff, 70 C,
+       mismatch 0.3 pA sigma, 8 uV sigma of Ve); lifted, it pulls the integrators back within
+       0.1 V of vicm in 5-10 us, and the loop settles in 0.125-0.175 ms at tt, ss_cold and
+       ff_hot. The ripple, stb and noise rows' figures move by at most 0.5 % at any sign-off
+       corner (besides ss_cold's reversed ripple, 0.017 % to 0.021 %); the integrators' loop
+       crosses over at 3.17 kHz in place of 2.94 kHz at ff_hot, with 90.1 deg.
+     - Row rrl_lift_settle of the project's own (``ripple_noreset.settle_ms``, at most 1 ms at
+       every corner); later the drawn block's row rrl_offset; ``doc/notes/rrl-common-mode.md``
+   * - E2
+     - The README's block diagram still said Cint 5 pF (2.1 pF since the margins revision).
+     - A stale figure
+     - The diagram in the README and in the datasheet says 2.1 pF; the README's and datasheet's
+       words on the reset and the ripple loop's common-mode control follow the change above.
+     - Reading the README and the datasheet against ``ip/``
+   * - E3
+     - array_ratio read 20.024-20.029 where an earlier run read 19.958-19.963, with no source
+       changed. The review read the schematic (20.030 at tt) and the extraction (20.027), and the
+       extracted couplings of sp to xp (29.3 fF) and xn (7.7 fF) and of fp to sp (1.25 fF), which
+       nearly cancel; the earlier figure was not reproduced.
+     - None: the ratio is consistent with the macro's gain (20.03 x (1 - 26.6/10^4), about 19.98)
+     - None; the review's reading is its record.
+     - Row array_ratio
+   * - Q1
+     - The two-sided control first proposed for E1, a fixed source with a larger sink of about
+       1 nA a side, mismatches by 56-116 pA sigma; balanced only through 4 fch Cs = 40 nS, that is
+       1.4-2.9 mV sigma of Ve against rrl_offset's +-5 mV, with about 7 nV of shot noise. The
+       integrators' tails move no charge into the summing nodes and pull nothing down.
+     - Blocks rrl_offset, or leaves E1 open
+     - The control carries no standing current in use: the pull-in NMOS of E1 conducts only when
+       the common-mode amplifier's output rises, which it does only with both integrators above
+       vicm; the pair's difference current at ff, 70 C is 0.3-0.8 pA sigma over 20 mismatch
+       draws (device-level run), against the 55 pA sigma allowed.
+     - Rows noise and rrl_lift_settle; later rrl_offset on the drawn block;
+       ``doc/notes/rrl-common-mode.md``
+   * - Q2
+     - ``ripple_noreset`` started from the DC operating point; with a two-sided loop that point
+       has nothing lifted, so the row would pass whatever the pull-in's strength.
+     - The row would read less than its name
+     - The bench forces the lift: an initial condition holds both integrator outputs at 0.7 V,
+       then at vdd - 0.1 V (their summing nodes at vicm, the macro's outputs at vocm and its
+       summing nodes at vicm, as the reset leaves them) for the operating point; the start with
+       rst never raised stays as a third case, printed with the suffix ``_noreset``.
+     - Row rrl_lift_settle; ``make reset-off``; ``tests/test_ripple_post.py``
+   * - Q3
+     - A wake-up row at 10 mV judged by the ripple measure never settles (every period holds the
+       13-17 mV edge spike against 12 mVpp), and with no skew the wake never re-acquires the OTA
+       offset, its only slow part.
+     - A row that fails by construction, or reads less than its name
+     - Open: power-down is not built yet. Its rows will judge the wake at zero input by the
+       ripple measure and the wake at 10 mV by the period means, both with the ripple bench's
+       skew.
+     - The power-down revision's rows wake and wake_gain
+   * - Q4
+     - The on-chip trim search's retained logic leaks about 10 nA at tt with no decaps and 35-70
+       nA with the flow's decap fill, against a power-down budget of 10 nA, and its co-simulation
+       draws no supply current, so the power-down rows would not see it.
+     - Fails the power-down budget with its rows still passing
+     - Open: the logic is not built yet. Fill cells only or a supply pin of its own; the routed
+       logic's Liberty leakage joins the power-down current as a stated term, and the budget is
+       derived again with the logic.
+     - The trim search revision's rows
+   * - Q5
+     - The trim search's budget was unsound: a sign comparator against 20 vin truncates (0 to +1
+       LSB), decisions on one half period see the residual square wave (about 2.7 LSB at 3
+       sigma), and the offset term used a measured 12 uV in place of the row's 60 uV.
+     - A chip trimmed on-chip could fail gain_trimmed
+     - Open: the search is not built yet. Decisions on whole periods (one sample from each half
+       period against 2 vref), the reference offset by half an LSB, and the two-point +-vin
+       sequence or 60 uV counted.
+     - The trim search revision's rows

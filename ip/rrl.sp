@@ -54,10 +54,14 @@ xloadref mirror mirror vss vss sg13_lv_nmos w=1.5u l=20u as=0.51p ad=0.51p ps=3.
 xloadout out mirror vss vss sg13_lv_nmos w=1.5u l=20u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwiremirror mirror vss cparasitic c=5f
 
-* gate leakage return
+* common-mode control, class AB from the one control node
 * Gate tunnelling of xinsum puts 5-40 pA into sum, which would walk both outputs down
-* by up to 11 V/s; the common-mode loop sets this PMOS to draw the same current out.
+* by up to 11 V/s; the common-mode loop sets xleakreturn to draw the same current out.
+* Only charge into sum lowers the output, so xpullin pushes it in when both outputs are
+* lifted: control then rises towards vdd and turns it on, while xleakreturn turns off. In use
+* control sits at 0.13-0.22 V, 0.13-0.22 V below sum, and xpullin is off.
 xleakreturn vss control sum vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5-40 pA at control 0.13-0.22 V
+xpullin vdd control sum vss sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=1u pd=1u ; narrow, long: about 4 pA in use at control 0.22 V (ff, 70 C), 0.03 pA at tt; 0.1-0.3 uA at control 0.9-1 V brings 2.1 pF back 0.35 V in 5-10 us
 .ends rrl_integrator
 
 * common-mode loop of the integrator outputs

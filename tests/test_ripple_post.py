@@ -95,3 +95,66 @@ def test_garbled_value_fails(tmp_path):
 def test_run_too_short_for_the_window_fails():
     with pytest.raises(ripple_post.BadWaveform):
         ripple_post.figures(*waveform([20e-3] * 39, stop=1.05e-3), VDD)
+
+
+def write_case(path, time, vout, clock, intp=None, intn=None):
+    """A case file of the ripple_noreset bench: vout and the clock, and the integrator outputs
+    where given."""
+    header = "time vout v(clks)"
+    columns = [time, vout, clock]
+    if intp is not None:
+        header += " v(xdut.xrrl.intp) v(xdut.xrrl.intn)"
+        columns += [intp, intn]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*columns))
+    path.write_text(header + "\n" + rows + "\n")
+
+
+def test_cases_give_each_figure_and_the_worst(tmp_path):
+    time, vout, clock = waveform([30e-3] * 10 + [2e-3] * 29, step=0.5e-6)
+    write_case(tmp_path / "ripple_slow.dat", time, vout, clock,
+               np.full_like(time, 0.5), np.full_like(time, 0.3))
+    time, vout, clock = waveform([30e-3] * 4 + [-6e-3] * 2 + [3e-3] * 33, step=0.5e-6)
+    write_case(tmp_path / "ripple_fast.dat", time, vout, clock)
+    values = ripple_post.case_figures(tmp_path, ["slow", "fast"], VDD)
+    assert values["settle_ms_slow"] == pytest.approx((FIRST_EDGE + 10 * PERIOD) * 1e3, abs=1e-3)
+    assert values["settle_ms_fast"] == pytest.approx((FIRST_EDGE + 4 * PERIOD) * 1e3, abs=1e-3)
+    assert values["settle_ms"] == values["settle_ms_slow"]
+    assert values["ripple_pp_mv"] == pytest.approx(6.0, rel=0.01)
+    assert values["overshoot_pct"] == pytest.approx(20.0, rel=0.01)
+    assert values["int_cm_mv_slow"] == pytest.approx(400.0, rel=1e-3)
+    assert "int_cm_mv_fast" not in values
+
+
+def test_further_cases_are_printed_but_not_judged(tmp_path):
+    time, vout, clock = waveform([30e-3] * 10 + [2e-3] * 29, step=0.5e-6)
+    write_case(tmp_path / "ripple_slow.dat", time, vout, clock)
+    time, vout, clock = waveform([30e-3] * 4 + [2e-3] * 35, step=0.5e-6)
+    write_case(tmp_path / "ripple_fast.dat", time, vout, clock)
+    values = ripple_post.case_figures(tmp_path, ["fast"], VDD, also=["slow"])
+    assert values["settle_ms_slow"] == pytest.approx((FIRST_EDGE + 10 * PERIOD) * 1e3, abs=1e-3)
+    assert values["settle_ms"] == pytest.approx((FIRST_EDGE + 4 * PERIOD) * 1e3, abs=1e-3)
+
+
+def test_integrator_level_is_the_mean_of_the_last_period(tmp_path):
+    time, vout, clock = waveform([2e-3] * 39, step=0.5e-6)
+    intp = 0.35 + 0.1 * time / time[-1]
+    write_case(tmp_path / "ripple_ramp.dat", time, vout, clock, intp, np.full_like(time, 0.35))
+    level = ripple_post.integrator_level(tmp_path / "ripple_ramp.dat", VDD)
+    # the last whole period ends at the last falling edge, 1.975 ms; its middle is 1.95 ms
+    assert level == pytest.approx(1e3 * (0.35 + 0.05 * 1.95e-3 / 2e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("cases, also", [([], []), ([], ["lift07"]), (["lift07", "lift07"], []),
+                                         (["lift07"], ["lift07"]), (["Lift"], []), (["../ripple"], [])])
+def test_bad_case_lists_fail(tmp_path, cases, also):
+    time, vout, clock = waveform([2e-3] * 39, step=0.5e-6)
+    write_case(tmp_path / "ripple_lift07.dat", time, vout, clock)
+    with pytest.raises(ripple_post.BadWaveform):
+        ripple_post.case_figures(tmp_path, cases, VDD, also)
+
+
+def test_missing_case_file_fails(tmp_path):
+    time, vout, clock = waveform([2e-3] * 39, step=0.5e-6)
+    write_case(tmp_path / "ripple_lift07.dat", time, vout, clock)
+    with pytest.raises(ripple_post.BadWaveform):
+        ripple_post.case_figures(tmp_path, ["lift07", "noreset"], VDD)

@@ -14,7 +14,7 @@ loop. It runs from 1.08 to 1.32 V over 0 to 70 C, chops at 20 kHz and drives 5 p
                                └──||── CH3 [TG chop] ◄── Cfb 0.4 pF + 5-bit trim ◄┤
                                                                                   │
         ripple loop: outp/n ──||── CH4 [TG chop] ── Miller integrators ── Gm3 ──► Ic
-                         Csense 0.5 pF                 (Cint 5 pF)               into d1p/n
+                         Csense 0.5 pF                (Cint 2.1 pF)              into d1p/n
 ```
 
 CH1 turns the input difference into a square wave on Cin. The OTA amplifies it at the summing
@@ -37,7 +37,7 @@ areas and estimated wire loads (kit `cparasitic`).
 | `array` | `ip/array.sp`, `layout/array.py` | CH1, Cin, CH3, Cfb0, the two trim banks, trim switches, reset switches; drawn |
 | `ota` | `ip/ota.sp`, `layout/ota.py` | Cascoded PMOS-input first stage in weak inversion, CH2, NMOS common-source second stage, Miller capacitors, 10 pF between the outputs, a reset gate across the first stage's outputs; drawn |
 | `cmfb` | `ip/cmfb.sp`, `layout/cmfb.py` | Output common-mode feedback: the outputs' mean on a midpoint of two 10 MOhm resistors, one pair against vocm, into the OTA's load line; drawn |
-| `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop, a degenerated Gm3 |
+| `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop (class AB: a pull-out and a pull-in device on each summing node), a degenerated Gm3 |
 | `bias` | `ip/bias.sp`, `layout/bias.py` | Reference diode on the ib pin and its filtered copy pb; drawn |
 | `chop` | `ip/chop.sp` | Transmission-gate chopper of the OTA and the ripple loop, sized by its parent |
 | `rbias` | `ip/rbias.sp`, `layout/rbias.py` | 30 MOhm of rhigh in six pieces; drawn |
@@ -172,7 +172,7 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 | `make layout-png` | Writes the pictures `doc/BLOCK_layout.png` from the layouts |
 | `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current, chopper-edge spike; draws the blocks first |
 | `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI; draws the blocks first |
-| `make reset-off` | The ripple bench with rst never raised, at tt |
+| `make reset-off` | The ripple_noreset bench at tt: both integrators lifted, and rst never raised |
 | `make plots` | Generates the datasheet's plots and its results tables from the last `make signoff`, running the sign-off of ccia first where there is none |
 | `signoff sim signoff/ccia.toml BENCH --corner tt` | One bench at one corner while designing |
 
@@ -192,7 +192,7 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took 
 | `model` | command `benches/model.py` | the block values at the corner; gain16 (model) against gain16_transistors (code 16, two-point from +-10 mV, simulated by the same bench) and gain_err_pct; trim_misses over 2000 draws; the ripple model's rrl_* figures; the offset model's offset_* figures |
 | `noise` | command `benches/noise.py` | vn_nv and its parts rb_nv, ota_nv, rrl_nv, array_nv (`.noise` with the choppers held at 20 kHz and its odd harmonics to 420 kHz, each part folded by `model/noise.py`), bench_nv (bridge arms, left out), rhigh_thermal_ratio (one bias-resistor piece against 4kT/R; the bench fails outside 0.95 to 1.05), top1_nv to top5_nv (the five largest devices, folded and input-referred, named in its log) |
 | `array_ratio` | deck, in `signoff/array.toml` | ratio, Cin over Cfb at code 16 through the held choppers |
-| `ripple_noreset` | as `ripple` | the OTA offset and the ripple figures with rst never raised |
+| `ripple_noreset` | as `ripple`, with `benches/ripple_post.py lift07 liftvdd --also noreset` | the OTA offset, then the ripple figures of three 2 ms starts with rst low, each with the suffix of its case: lift07 and liftvdd (both integrator outputs held at 0.7 V or vdd - 0.1 V and the rest of the macro as the reset leaves it, for the operating point only) and noreset (the true DC operating point); settle_ms, ripple_pp_mv, drift_mv_per_ms and overshoot_pct are the worse of the two lifted cases; int_cm_mv_CASE is the integrators' mean over the last period |
 | `ota_gain` | deck, in `signoff/ota.toml` | a0_db, the OTA's differential DC gain with the choppers held, in its surroundings |
 | `cmfb_sense` | deck, in `signoff/cmfb.toml` | cm_error_mv, the common-mode shift that restores cmc with the outputs at vocm +- 0.2 V |
 | `bias_copy` | deck, in `signoff/bias.toml` | unit_ua, one pb unit cell's current with 2 uA out of ib |
@@ -217,6 +217,9 @@ midpoint line drawn onto outn's end of its string, caught by row cmfb_cm_error).
 loop and the macro are not drawn yet: `signoff/pending` holds their rows (rrl_offset, macro_gain),
 whose limits are in the project's copy of the lock, and the bias resistor's row rb, whose deck
 signoff refuses (a `tool:` row; rb_extracted stands in). The reset is
-required: with rst never raised the ripple loop does not settle (`doc/notes/reset-off.md`). The
+required: with rst never raised the output starts railed and the ripple loop settles only after
+0.9 ms (ff_hot), 1.5 ms (tt) or more than 2 ms (ss_cold) (`doc/notes/reset-off.md`); a lift of both
+integrators in use is pulled back by their two-sided common-mode control
+(`doc/notes/rrl-common-mode.md`). The
 design review and what covers each finding are in `doc/design_review.rst`; design failures met on
 the way are in `doc/notes/`.

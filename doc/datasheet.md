@@ -17,7 +17,7 @@ signal band, and a ripple-reduction loop removes the chopped offset from the out
                                └──||── CH3 [TG chop] ◄── Cfb 0.4 pF + 5-bit trim ◄┤
                                                                                   │
         ripple loop: outp/n ──||── CH4 [TG chop] ── Miller integrators ── Gm3 ──► Ic
-                         Csense 0.5 pF                 (Cint 5 pF)               into d1p/n
+                         Csense 0.5 pF                (Cint 2.1 pF)              into d1p/n
 ```
 
 CH1 turns the input difference into a 20 kHz square wave on Cin. The OTA amplifies it at the
@@ -56,8 +56,8 @@ vicm.
 While rst is high, the summing nodes are tied to vicm and to each other, Cin holds no
 differential charge, the outputs and the OTA's first-stage outputs are shorted together, and the
 ripple loop's integrators are cleared. Release rst before the first clock edge. The ripple loop
-then settles within 0.18 ms. The reset is required: without it the ripple loop's integrators start
-railed and the loop does not settle (see Limitations).
+then settles within 0.18 ms. The reset is required: without it the output starts railed and the
+ripple loop settles only after 0.9 to more than 2 ms (see Limitations).
 
 ## Characteristics
 
@@ -308,9 +308,12 @@ seeds. The crossings of the specification's ranges that the sign-off corners lea
 hot, fast at 1.08 V, passives against transistors, 8 mV of OTA offset) are run once outside
 sign-off and recorded in `doc/crossings.md`. Every limited figure meets its limit there.
 
-The reset is required. With rst never raised, the operating point leaves the ripple loop's
-integrators railed high, where their common-mode loop cannot pull them down and Gm3 gives almost
-no correction, so the output's chopped offset decays only slowly (108 mV of square wave left after
-1.8 ms at tt, `make reset-off`, recorded in `doc/notes/reset-off.md`).
+The reset is required. With rst never raised, the operating point with the clocks held rails the
+output and charges Cfb, which the ripple loop drains only slowly: it settles in 1.475 ms at tt and
+0.925 ms at ff_hot, and not within 2 ms at ss_cold (373 mVpp of ripple at 1 to 2 ms) (`make
+reset-off` and `signoff sim signoff/ccia.toml ripple_noreset`, recorded in `doc/notes/reset-off.md`). The ripple loop's integrators no longer stay lifted: their common-mode
+control pulls both ways, so from both integrators lifted to 0.7 V or to vdd - 0.1 V (a supply dip,
+an overload) the loop settles within 1 ms at every corner (row rrl_lift_settle of the project's
+own, `doc/notes/rrl-common-mode.md`).
 
 An on-chip trim search may follow in a later revision.
