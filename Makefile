@@ -44,7 +44,7 @@ signoff: layout
 # and rst never raised (R1; figures with _noreset); recorded in doc/notes/reset-off.md and
 # doc/notes/rrl-common-mode.md
 reset-off: layout
-	signoff sim signoff/ccia.toml ripple_noreset --corner tt --out build/reset-off
+	signoff sim benches/crossings.toml ripple_noreset --corner tt --at=cases=3 --out build/reset-off
 
 # the shortest benches at the crossings of the specification's ranges, outside sign-off;
 # recorded in doc/crossings.md (skew -0.23 gives about 8 mV of OTA offset at ss_cold: the ripple

@@ -24,7 +24,11 @@ ripple_noreset: the ripple bench with both integrators lifted, and with rst neve
 .param vid=0
 .param rsthigh=0
 
-* case 1 lift07, 2 liftvdd, 3 noreset; lift is the start of both integrator outputs, 0 for none
+* case 1 lift07, 2 liftvdd, 3 noreset; lift is the start of both integrator outputs, 0 for none.
+* cases: how many run. The sign-off runs the two lifted cases, which its row judges; make reset-off
+* sets cases=3 (--at) for the no-reset start as well.
+.param cases=2
+.csparam cases={cases}
 .param case=1
 .param lift={case == 1 ? 0.7 : (case == 2 ? vdd-0.1 : 0)}
 .if (lift > 0)
@@ -57,10 +61,12 @@ reset
 run
 let vout = v(outp)-v(outn)
 wrdata ripple_liftvdd.dat vout v(clks) v(xdut.xrrl.intp) v(xdut.xrrl.intn)
-alterparam case=3
-reset
-run
-let vout = v(outp)-v(outn)
-wrdata ripple_noreset.dat vout v(clks) v(xdut.xrrl.intp) v(xdut.xrrl.intn)
+if $&cases > 2
+  alterparam case=3
+  reset
+  run
+  let vout = v(outp)-v(outn)
+  wrdata ripple_noreset.dat vout v(clks) v(xdut.xrrl.intp) v(xdut.xrrl.intn)
+end
 .endc
 .end

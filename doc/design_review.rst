@@ -298,7 +298,8 @@ the chip-level views); Q3 to Q5 concern later work and are open.
      - The bench forces the lift: an initial condition holds both integrator outputs at 0.7 V,
        then at vdd - 0.1 V (their summing nodes at vicm, the macro's outputs at vocm and its
        summing nodes at vicm, as the reset leaves them) for the operating point; the start with
-       rst never raised stays as a third case, printed with the suffix ``_noreset``.
+       rst never raised stays as a third case (``make reset-off``), printed with the suffix
+       ``_noreset``.
      - Row rrl_lift_settle; ``make reset-off``; ``tests/test_ripple_post.py``
    * - Q3
      - A wake-up row at 10 mV judged by the ripple measure never settles (every period holds the

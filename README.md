@@ -192,7 +192,7 @@ CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took 
 | `model` | command `benches/model.py` | the block values at the corner; gain16 (model) against gain16_transistors (code 16, two-point from +-10 mV, simulated by the same bench) and gain_err_pct; trim_misses over 2000 draws; the ripple model's rrl_* figures; the offset model's offset_* figures |
 | `noise` | command `benches/noise.py` | vn_nv and its parts rb_nv, ota_nv, rrl_nv, array_nv (`.noise` with the choppers held at 20 kHz and its odd harmonics to 420 kHz, each part folded by `model/noise.py`), bench_nv (bridge arms, left out), rhigh_thermal_ratio (one bias-resistor piece against 4kT/R; the bench fails outside 0.95 to 1.05), top1_nv to top5_nv (the five largest devices, folded and input-referred, named in its log) |
 | `array_ratio` | deck, in `signoff/array.toml` | ratio, Cin over Cfb at code 16 through the held choppers |
-| `ripple_noreset` | as `ripple`, with `benches/ripple_post.py lift07 liftvdd --also noreset` | the OTA offset, then the ripple figures of three 2 ms starts with rst low, each with the suffix of its case: lift07 and liftvdd (both integrator outputs held at 0.7 V or vdd - 0.1 V and the rest of the macro as the reset leaves it, for the operating point only) and noreset (the true DC operating point); settle_ms, ripple_pp_mv, drift_mv_per_ms and overshoot_pct are the worse of the two lifted cases; int_cm_mv_CASE is the integrators' mean over the last period |
+| `ripple_noreset` | as `ripple`, with `benches/ripple_post.py lift07 liftvdd` | the OTA offset, then the ripple figures of 2 ms starts with rst low, each with the suffix of its case: lift07 and liftvdd (both integrator outputs held at 0.7 V or vdd - 0.1 V and the rest of the macro as the reset leaves it, for the operating point only) and, under `make reset-off` alone (`--at=cases=3`), noreset (the true DC operating point); settle_ms, ripple_pp_mv, drift_mv_per_ms and overshoot_pct are the worse of the two lifted cases; int_cm_mv_CASE is the integrators' mean over the last period |
 | `ota_gain` | deck, in `signoff/ota.toml` | a0_db, the OTA's differential DC gain with the choppers held, in its surroundings |
 | `cmfb_sense` | deck, in `signoff/cmfb.toml` | cm_error_mv, the common-mode shift that restores cmc with the outputs at vocm +- 0.2 V |
 | `bias_copy` | deck, in `signoff/bias.toml` | unit_ua, one pb unit cell's current with 2 uA out of ib |

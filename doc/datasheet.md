@@ -311,7 +311,7 @@ sign-off and recorded in `doc/crossings.md`. Every limited figure meets its limi
 The reset is required. With rst never raised, the operating point with the clocks held rails the
 output and charges Cfb, which the ripple loop drains only slowly: it settles in 1.475 ms at tt and
 0.925 ms at ff_hot, and not within 2 ms at ss_cold (373 mVpp of ripple at 1 to 2 ms) (`make
-reset-off` and `signoff sim signoff/ccia.toml ripple_noreset`, recorded in `doc/notes/reset-off.md`). The ripple loop's integrators no longer stay lifted: their common-mode
+reset-off`, recorded in `doc/notes/reset-off.md`). The ripple loop's integrators no longer stay lifted: their common-mode
 control pulls both ways, so from both integrators lifted to 0.7 V or to vdd - 0.1 V (a supply dip,
 an overload) the loop settles within 1 ms at every corner (row rrl_lift_settle of the project's
 own, `doc/notes/rrl-common-mode.md`).

@@ -28,8 +28,9 @@ through the operating point, and the datasheet asks for rst at power-up.
 (a pull-in device beside the leak return on each summing node; note "Ripple loop: integrators
 lifted in common mode stayed lifted"), and `ripple_noreset` runs three cases: both integrators
 lifted to 0.7 V and to vdd - 0.1 V with the rest of the macro as the reset leaves it, then this
-start with rst never raised (case noreset; `make reset-off` prints its figures with the suffix
-`_noreset`, and settle_ms without a suffix is now the worse lifted case). With rst never raised the
+start with rst never raised (case noreset, run by `make reset-off` alone, which prints its figures
+with the suffix `_noreset`; settle_ms without a suffix is the worse lifted case, which the
+sign-off runs). With rst never raised the
 operating point no longer leaves the integrators high (their mean 0.356 V at tt), and the loop
 settles in 1.475 ms at tt and 0.925 ms at ff_hot, and not within 2 ms at ss_cold (373 mVpp at
 1-2 ms, 8 mV of square wave left at 2 ms) (`signoff sim signoff/ccia.toml ripple_noreset`, the

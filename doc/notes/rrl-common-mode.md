@@ -83,7 +83,10 @@ once the control was two-sided (the transient fallback, which the bench refuses)
 of the integrators and their summing nodes at vicm, a first guess only, lets it converge.
 
 The row makes `ripple_noreset` a sign-off bench: three 2 ms transients a corner, 7 to 10 minutes
-a corner on one thread here (tt 9.8, ss_cold 8.8, ff_hot 6.8 min). Not run for this change: the
+a corner on one thread here (tt 9.8, ss_cold 8.8, ff_hot 6.8 min). With them a clean-clone
+`.ci/run` took 1547 s on 8 cores, over its 25 minutes, so the sign-off now runs the two lifted
+cases alone (the deck's parameter cases=2), which the row judges, and `make reset-off` runs all
+three (`--at=cases=3`, from the crossings configuration's copy of the bench). Not run for this change: the
 full `signoff run` of ccia (the trim, model, clocked and clocked20 benches were not rerun; they
 start from the reset, where the pull-in stays off), and the drawn block's row rrl_offset, whose
 bench does not exist yet.
