@@ -88,7 +88,8 @@ quantisation is +-0.25 % of gain.
 The datasheet, `doc/datasheet.md`, gives every row at each corner with its source, the model
 beside the transistors, the noise by part and its largest devices, the chopper-edge spikes, the
 production trim step by step and the main curves. The table below repeats the worst figure of
-each row from the same run, `signoff run signoff/ccia.toml` at commit 0f04f89: the array, the OTA,
+each row from the same run, `signoff run signoff/ccia.toml` at commit 7203d17 (within a clean-clone
+`.ci/run`): the array, the OTA,
 the CMFB, the bias and the bias resistors extracted from their drawn layouts, the ripple loop from
 its schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot
 (ff, 1.32 V, 70 C, passives bcs). It ended in SIGNOFF PASS with both planted circuit faults
@@ -104,7 +105,8 @@ caught.
 | Ripple loop settling, 2 mV OTA offset | 1 ms | 0.175 ms | tt, ss_cold | transistors |
 | Reversed ripple over first ripple | 18 % | 4.8 % | ff_hot | transistors |
 | Output ripple, 1 to 2 ms | 12 mVpp | 1.65 mVpp | ss_cold | transistors |
-| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0051 mV/ms | ss_cold | transistors |
+| Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0050 mV/ms | ss_cold | transistors |
+| Ripple loop settling from both integrators lifted to 0.7 V and to vdd - 0.1 V (own row) | 1 ms | 0.175 ms | every corner | transistors |
 | OTA offset that the ripple bench ran with (own row) | at least 2 mV in size | 2.34 mV | ss_cold | transistors, skewed copy of the extracted OTA |
 | Input impedance | 2 MOhm | 2.60 MOhm | ss_cold | transistors |
 | Input noise at 100 Hz | 100 nV/rtHz | 56.7 nV/rtHz | ff_hot | model, estimate from .noise |
@@ -177,7 +179,8 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 | `signoff sim signoff/ccia.toml BENCH --corner tt` | One bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took and prints
-`signoff/pending`.
+`signoff/pending`. A clean-clone run at commit 7203d17 took 1140 s for `make test` on 8 cores (116 CPU-minutes
+of user time), and ended green.
 
 ## Benches
 

@@ -72,7 +72,7 @@ held. Model rows come from the Python model, whose every parameter comes from bl
 that its bench runs at the same corner.
 
 <!-- results table: written by doc/plots.py (make plots); do not edit by hand -->
-Made from `signoff run signoff/ccia.toml, commit 0f04f89, 2026-12-22`.
+Made from `signoff run signoff/ccia.toml, commit 7203d17, 2026-12-22`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|
@@ -80,29 +80,30 @@ Made from `signoff run signoff/ccia.toml, commit 0f04f89, 2026-12-22`.
 | Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.997 | 19.991 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias, Rb extracted |
 | Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias, Rb extracted |
 | Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -10.204 to 8.0805 | -8.4662 to 6.1449 | -18.587 to 15.031 | -18.587 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -10.218 to 8.0727 | -8.4753 to 6.12 | -18.636 to 15.067 | -18.636 | transistors: array, OTA, CMFB, bias, Rb extracted |
 | With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.175 | 0.175 | 0.12501 | 0.175 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.3114 | 0.021287 | 4.7768 | 4.7768 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.4354 | 1.6504 | 1.4368 | 1.6504 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.003961 | 0.0051063 | 0.0014459 | 0.0051063 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8398 | 2.6042 | 3.1104 | 2.6042 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.556 | 37.159 | 56.737 | 56.737 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.32 | 78.426 | 67.687 | 67.687 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.217 | 78.357 | 67.54 | 67.54 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 81.154 | 87.924 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 81.154 | 87.924 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.3118 | 0.021205 | 4.7683 | 4.7683 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.4351 | 1.6502 | 1.4439 | 1.6502 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0039689 | 0.0049616 | 0.0014973 | 0.0049616 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8398 | 2.6041 | 3.1104 | 2.6041 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.556 | 37.159 | 56.74 | 56.74 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.32 | 78.423 | 67.687 | 67.687 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.217 | 78.355 | 67.54 | 67.54 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 81.155 | 87.946 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 81.155 | 87.946 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias, Rb extracted |
 | Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.595 |  |  | 41.595 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079343 | 0.13669 | 0.04974 | 0.13669 | model against transistors |
+| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079318 | 0.13674 | 0.049865 | 0.13674 | model against transistors |
 | Model mismatch draws where the production trim picks a code other than the one that minimises the gain error (model) | at most 0 | 0 | 0 | 0 | 0 | model, 2000 draws |
-| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.06065 | -0.13255 | 0.5502 | 0.5502 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.998 | 19.992 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -1.9833 | 3.4253 | -0.35835 | 3.4253 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -1.7901 | 3.5791 | -0.2184 | 3.5791 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.06065 | -0.1325 | 0.5502 | 0.5502 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.997 | 19.992 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -1.9843 | 3.4249 | -0.35945 | 3.4249 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -1.921 | 3.5777 | -0.3553 | 3.5777 | transistors: array, OTA, CMFB, bias, Rb extracted |
 | Bias resistor's DC resistance from the model bench's block run on the extracted rbias; stands in for row rb of its own configuration, which can't run (signoff/pending) | at least 10 MOhm | 29.999 | 39.884 | 20.362 | 20.362 | transistors: array, OTA, CMFB, bias, Rb extracted |
 | Size of the OTA offset that the ripple bench runs with, from the input-pair skew written into its netlist (extracted OTA) | at least 2 mV | 2.5201 | 2.3361 | 2.8116 | 2.3361 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 13.998 | 16.709 | 12.404 | 16.709 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| With 2 mV of OTA offset and both ripple-loop integrators lifted (to 0.7 V, and to vdd - 0.1 V), the rest of the macro as the reset leaves it: ripple loop settling time, the worse of the two (transistors) | at most 1 ms | 0.175 | 0.175 | 0.175 | 0.175 | transistors: array, OTA, CMFB, bias, Rb extracted |
+| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 13.998 | 16.712 | 12.403 | 16.712 | transistors: array, OTA, CMFB, bias, Rb extracted |
 | Input-referred noise at 100 Hz, design target at the typical corner: .noise folded by the model (model) | at most 45 nV/rtHz | 43.556 |  |  | 43.556 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.556 | 37.159 | 56.737 | 56.737 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.556 | 37.159 | 56.74 | 56.74 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
 
 The model's figures beside the transistor benches' (the model bench and the rows' benches of the same run; the transistor offset sigma is the row's 3-sigma span over 6):
 
@@ -110,10 +111,10 @@ The model's figures beside the transistor benches' (the model bench and the rows
 |---|---|---|---|---|---|---|
 | Gain at code 16, 10 mV, two-point | 20.013 | 19.997 | 20.018 | 19.99 | 19.995 | 19.985 |
 | Ripple loop settling (ms) | 0.175 | 0.175 | 0.175 | 0.175 | 0.175 | 0.12501 |
-| Reversed ripple (%) | 0 | 1.3114 | 0 | 0.021287 | 1.2693 | 4.7768 |
-| Output ripple, 1 to 2 ms (mVpp) | 1.2719 | 1.4354 | 1.2657 | 1.6504 | 1.3007 | 1.4368 |
-| Input offset, mean (uV) | 0 | -1.0618 | 0 | -1.1606 | 0 | -1.778 |
-| Input offset, sigma (uV) | 1.9825 | 3.0474 | 1.5778 | 2.4352 | 4.0359 | 5.6029 |
+| Reversed ripple (%) | 0 | 1.3118 | 0 | 0.021205 | 1.2694 | 4.7683 |
+| Output ripple, 1 to 2 ms (mVpp) | 1.2719 | 1.4351 | 1.2657 | 1.6502 | 1.3007 | 1.4439 |
+| Input offset, mean (uV) | 0 | -1.0725 | 0 | -1.1777 | 0 | -1.7842 |
+| Input offset, sigma (uV) | 1.9825 | 3.0484 | 1.5778 | 2.4326 | 4.0359 | 5.6172 |
 
 The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rtHz):
 
@@ -121,9 +122,9 @@ The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rt
 |---|---|---|---|
 | Bias resistors | 33.134 | 26.332 | 45.449 |
 | OTA, CMFB and bias | 26.278 | 24.02 | 31.526 |
-| Ripple loop | 8.3961 | 6.8944 | 11.112 |
+| Ripple loop | 8.3964 | 6.8946 | 11.126 |
 | Array switches | 6.1889 | 7.9311 | 6.0081 |
-| Total | 43.556 | 37.159 | 56.737 |
+| Total | 43.556 | 37.159 | 56.74 |
 
 The five largest devices, each folded to 100 Hz over the computed harmonics and referred to the input (noise bench of the same run, nV/rtHz):
 
@@ -139,12 +140,12 @@ Chopper-edge spikes and the output common mode (clocked and clocked20 benches of
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Spike at 10 mV (mV) | 13.998 | 16.709 | 12.404 |
+| Spike at 10 mV (mV) | 13.998 | 16.712 | 12.403 |
 | Back within 1 mV after an edge, 10 mV (us) | 1.765 | 0.97 | 1.965 |
-| Spike at +-20 mV (mV) | 28.033 | 32.455 | 25.478 |
+| Spike at +-20 mV (mV) | 28.033 | 32.461 | 25.482 |
 | Back within 1 mV after an edge, +-20 mV (us) | 2.455 | 2.345 | 2.47 |
-| Output common mode minus vocm at +20 mV (mV) | -1.9833 | 3.4253 | -0.35835 |
-| Output common mode minus vocm at -20 mV (mV) | -1.7901 | 3.5791 | -0.2184 |
+| Output common mode minus vocm at +20 mV (mV) | -1.9843 | 3.4249 | -0.35945 |
+| Output common mode minus vocm at -20 mV (mV) | -1.921 | 3.5777 | -0.3553 |
 <!-- end of results table -->
 
 ## Chopper edges and the sampling window
