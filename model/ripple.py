@@ -56,7 +56,6 @@ RB_LOW_FREQUENCY = 1.0
 STEPS_A_PERIOD = 400
 # Gm3's drains at the first stage's output level, 0.44 to 0.47 V
 D1_LEVEL = 0.45
-# the bias resistor is no cell of the library: its schematic
 
 
 @dataclass(frozen=True)

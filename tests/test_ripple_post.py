@@ -158,3 +158,14 @@ def test_missing_case_file_fails(tmp_path):
     write_case(tmp_path / "ripple_lift07.dat", time, vout, clock)
     with pytest.raises(ripple_post.BadWaveform):
         ripple_post.case_figures(tmp_path, ["lift07", "noreset"], VDD)
+
+
+@pytest.mark.parametrize("cases", [["slow", "fast"], ["fast", "slow"]])
+def test_worst_case_is_taken_in_either_order(tmp_path, cases):
+    time, vout, clock = waveform([30e-3] * 10 + [2e-3] * 29, step=0.5e-6)
+    write_case(tmp_path / "ripple_slow.dat", time, vout, clock)
+    time, vout, clock = waveform([30e-3] * 4 + [5e-3] * 35, step=0.5e-6)
+    write_case(tmp_path / "ripple_fast.dat", time, vout, clock)
+    values = ripple_post.case_figures(tmp_path, cases, VDD)
+    assert values["settle_ms"] == pytest.approx((FIRST_EDGE + 10 * PERIOD) * 1e3, abs=1e-3)
+    assert values["ripple_pp_mv"] == pytest.approx(10.0, rel=0.01)     # 5 mV a half period: 10 mVpp
