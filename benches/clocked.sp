@@ -1,5 +1,4 @@
 clocked: gain, input impedance and supply current with a 10 mV bridge input
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
 .include ../ip/ota.sp

@@ -1,5 +1,4 @@
 clocked20: gain from a +-20 mV bridge input, two-point, into 5 pF a side
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
 .include ../ip/ota.sp

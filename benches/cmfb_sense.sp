@@ -3,7 +3,6 @@ cmfb_sense: output common mode that the CMFB holds at 0.4 V of differential outp
 * line (load gates, fixed source, replica) and takes nb from the OTA's generator, pb from the bias
 * block, as in the macro. cmc0 is its control with both outputs at vocm; cm_error_mv is the shift
 * of the common mode that brings cmc back to cmc0 with vd = 0.4 V, from a DC sweep of vcm.
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/ota.sp
 .include ../ip/cmfb.sp

@@ -1,5 +1,4 @@
 offset: input offset with the bridge balanced, untrimmed, mid code
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
 .include ../ip/ota.sp

@@ -4,7 +4,6 @@ ota_gain: differential DC gain of the OTA alone, choppers held straight
 * puts its balanced DC current into d1p and d1n, and a differential feedback path that acts at
 * DC only (a 1 GOhm / 1 kOhm low-pass, 1.6e-13 Hz), which sets the operating point. A0 is read
 * at 0.1 Hz, well below the dominant pole, with 5 pF on each output.
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/ota.sp
 .include ../ip/cmfb.sp
@@ -26,7 +25,7 @@ vrst rst 0 {vdd}
 xbias ib pb vdd 0 bias
 xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota
 xcmfb outp outn vocm cmc nb vdd 0 cmfb
-xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl
+xrrl outp outn d1p d1n vicm clk clkb rst pb intcm intcm vdd 0 rrl
 cloadp outp 0 5p
 cloadn outn 0 5p
 

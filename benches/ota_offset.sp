@@ -1,7 +1,6 @@
 ota_offset: OTA input offset, loop closed at DC
 * Run by benches/skewed.py on the netlist with the OTA's input pair skewed (model/skew.py),
 * which includes the kit and the cells in place of the blocks' own files below.
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/ota.sp
 .include ../ip/cmfb.sp
@@ -23,7 +22,7 @@ vrst rst 0 {vdd}
 xbias ib pb vdd 0 bias
 xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota
 xcmfb outp outn vocm cmc nb vdd 0 cmfb
-xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl
+xrrl outp outn d1p d1n vicm clk clkb rst pb intcm intcm vdd 0 rrl
 cloadp outp 0 5p
 cloadn outn 0 5p
 

@@ -1,7 +1,6 @@
 ripple: ripple-loop settling with 2 mV of OTA offset from an input-pair width skew
 * Run by benches/skewed.py, which skews the OTA's input pair in a copy of the netlist
 * (model/skew.py), prints the OTA offset that this run has, and includes the kit and the cells.
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
 .include ../ip/ota.sp

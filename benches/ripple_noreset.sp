@@ -11,7 +11,6 @@ ripple_noreset: the ripple bench with both integrators lifted, and with rst neve
 * at vicm, and the rest of the macro as the reset leaves it: its outputs at vocm and its summing
 * nodes at vicm, so that Cin and Cfb start with no differential charge. rst itself cannot be
 * raised there, since it clears the integrators.
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
 .include ../ip/ota.sp

@@ -1,5 +1,4 @@
 stb: OTA and integrator loop gains, choppers held straight and crossed
-.include ../ip/chop.sp
 .include ../ip/bias.sp
 .include ../ip/array.sp
 .include ../ip/ota.sp
@@ -43,7 +42,7 @@ xbias ib pb vdd 0 bias
 xarray inp inn outp outn sp sn vicm clk clkb rst t0 t1 t2 t3 t4 vdd 0 array
 xota sp sn d1p d1n oap oan cmc nb clk clkb rst pb vdd 0 ota
 xcmfb outp outn vocm cmc nb vdd 0 cmfb
-xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl
+xrrl outp outn d1p d1n vicm clk clkb rst pb intcm intcm vdd 0 rrl
 xrbp sp vicm 0 rbias
 xrbn sn vicm 0 rbias
 xwd1p d1p 0 cparasitic c=5f
@@ -72,8 +71,8 @@ rdcfn xarray.fn sn 1g
 rdcip xrrl.intp xrrl.sump 1g
 rdcin xrrl.intn xrrl.sumn 1g
 
-* the ripple loop's blocks, wired as in rrl, on their own supply and bias; a change to the
-* wiring of ip/rrl.sp must be made here too
+* a second ripple loop, on its own supply and bias, with its common-mode amplifier's output
+* (cmdrive) and its integrators' control input (cmcontrol), which ccia joins, apart
 erdd rvdd 0 supply 0 0
 girib rib 0 rvdd 0 {2u/vdd}
 ervicm rvicm 0 rvdd 0 {0.35/vdd}
@@ -84,28 +83,12 @@ erclkb rclkb 0 rvdd 0 0
 vrrst rrst 0 0
 xrbias rib rpb rvdd 0 bias
 xrwpb rpb 0 cparasitic c=10f
-xcsensep sensep rout cap_cmim w=18.2u l=18.2u
-xcsensen sensen rout cap_cmim w=18.2u l=18.2u
-xwiresensep sensep 0 cparasitic c=5f
-xwiresensen sensen 0 cparasitic c=5f
-xch4 sensep sensen sump sumn rclk rclkb rvdd 0 chop wn=0.5u wp=0.5u l=0.13u
-xwiresump sump 0 cparasitic c=10f
-xwiresumn sumn 0 cparasitic c=10f
-xresetinvp rstb rrst rvdd rvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xresetinvn rstb rrst 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwirerstb rstb 0 cparasitic c=5f
-xintegratorp sump intp rvicm intcontrol rrst rstb rpb rvdd 0 rrl_integrator
-xintegratorn sumn intn rvicm intcontrol rrst rstb rpb rvdd 0 rrl_integrator
-xwireintp intp 0 cparasitic c=30f
-xwireintn intn 0 cparasitic c=30f
-xintcmfb intp intn rvicm intdrive rpb rvdd 0 rrl_cmfb
-xwirecmcontrol intdrive 0 cparasitic c=5f
-xgm3 intp intn rd1 rd1 rpb rvdd 0 rrl_gm3
+xrrlcm rout rout rd1 rd1 rvicm rclk rclkb rrst rpb intdrive intcontrol rvdd 0 rrl
 
-* loop break at the integrators' control node, between rrl_cmfb and the integrators. That node
+* loop break between the ripple loop's ports cmdrive and cmcontrol. The control node
 * drives both halves of each integrator's class-AB control (xleakreturn draws current out of the
-* summing node, xpullin pushes it in; both inside rrl_integrator), so the break opens the whole
-* common-mode loop and pm_cmint is its margin where it sits in use, xpullin off.
+* summing node, xpullin pushes it in), so the break opens the whole common-mode loop and
+* pm_cmint is its margin where it sits in use, xpullin off.
 vbrkc intcontrol intdrive dc 0 ac 0
 iinjc 0 intdrive dc 0 ac 0
 
@@ -118,8 +101,8 @@ iinjc 0 intdrive dc 0 ac 0
 * (6 TOhm at 1 Hz). The common-mode loop still sinks the summing nodes' leakage through
 * xleakreturn, whose transconductance sets this loop's crossover, and the summing nodes settle
 * where that device balances their leakage.
-lintp intp rvicm 1e12
-lintn intn rvicm 1e12
+lintp xrrlcm.intp rvicm 1e12
+lintn xrrlcm.intn rvicm 1e12
 
 .control
 set wr_singlescale

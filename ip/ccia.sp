@@ -6,7 +6,7 @@ xbias ib pb vdd vss bias
 xarray inp inn outp outn sp sn vicm clk clkb rst t0 t1 t2 t3 t4 vdd vss array
 xota sp sn d1p d1n outp outn cmc nb clk clkb rst pb vdd vss ota
 xcmfb outp outn vocm cmc nb vdd vss cmfb
-xrrl outp outn d1p d1n vicm clk clkb rst pb vdd vss rrl
+xrrl outp outn d1p d1n vicm clk clkb rst pb intcm intcm vdd vss rrl
 
 * summing-node bias, 30 MOhm a side
 xrbp sp vicm vss rbias

@@ -1,35 +1,43 @@
 * Ripple-reduction loop
-.subckt rrl outp outn d1p d1n vicm clk clkb rst bias vdd vss
+* cmdrive (the common-mode amplifier's output) and cmcontrol (the integrators' control input)
+* are joined by the level above; apart, they are the break point of the integrators'
+* common-mode loop for the stability bench
+.subckt rrl outp outn d1p d1n vicm clk clkb rst bias cmdrive cmcontrol vdd vss
 
 * sense capacitors
 xcsensep sensep outp cap_cmim w=18.2u l=18.2u ; 0.5 pF, bottom plate on the driven output
 xcsensen sensen outn cap_cmim w=18.2u l=18.2u ; 0.5 pF
-xwiresensep sensep vss cparasitic c=5f
-xwiresensen sensen vss cparasitic c=5f
 
 * demodulating chopper CH4
-xch4 sensep sensen sump sumn clk clkb vdd vss chop wn=0.5u wp=0.5u l=0.13u ; NMOS switches at 0.35 V; PMOS of equal W for opposite feedthrough
-xwiresump sump vss cparasitic c=10f
-xwiresumn sumn vss cparasitic c=10f
+xch4 sensep sensen sump sumn clk clkb vdd vss rrl_ch4
 
 * reset phase inverter
 xresetinvp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xresetinvn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwirerstb rstb vss cparasitic c=5f
 
 * integrators
 xintegratorp sump intp vicm cmcontrol rst rstb bias vdd vss rrl_integrator
 xintegratorn sumn intn vicm cmcontrol rst rstb bias vdd vss rrl_integrator
-xwireintp intp vss cparasitic c=30f ; route to Gm3 and Cint bottom plate
-xwireintn intn vss cparasitic c=30f
 
 * output common mode
-xcmfb intp intn vicm cmcontrol bias vdd vss rrl_cmfb
-xwirecmcontrol cmcontrol vss cparasitic c=5f
+xcmfb intp intn vicm cmdrive bias vdd vss rrl_cmfb
 
 * Gm3 correction pair
 xgm3 intp intn d1p d1n bias vdd vss rrl_gm3
 .ends rrl
+
+* CH4: transmission gates; clk high: a-ya, b-yb (straight); clkb high: a-yb, b-ya (crossed).
+* NMOS switches at 0.35 V; PMOS of equal W for opposite feedthrough. Minimum L: least charge.
+.subckt rrl_ch4 a b ya yb clk clkb vdd vss
+xns1 a clk ya vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps1 a clkb ya vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xns2 b clk yb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xps2 b clkb yb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnx1 a clkb yb vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpx1 a clk yb vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnx2 b clkb ya vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpx2 b clk ya vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends rrl_ch4
 
 * Miller integrator, one side
 .subckt rrl_integrator sum out ref control rst rstb bias vdd vss
@@ -43,7 +51,6 @@ xresetp sum rstb out vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 
 * tail
 xtail tail bias vdd vdd sg13_lv_pmos w=1.75u l=2u as=0.6p ad=0.6p ps=4.18u pd=4.18u ; 0.875 uA
-xwiretail tail vss cparasitic c=5f
 
 * input pair
 xinref mirror ref tail tail sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; W*L 64 um^2: Ve 0.9 mV rms with the load
@@ -52,7 +59,6 @@ xinsum out sum tail tail sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=
 * mirror load
 xloadref mirror mirror vss vss sg13_lv_nmos w=1.5u l=20u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; long L: low gm, W*L 30 um^2
 xloadout out mirror vss vss sg13_lv_nmos w=1.5u l=20u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xwiremirror mirror vss cparasitic c=5f
 
 * common-mode control, class AB from the one control node
 * Gate tunnelling of xinsum puts 5-40 pA into sum, which would walk both outputs down
@@ -69,7 +75,6 @@ xpullin vdd control sum vss sg13_lv_nmos w=0.15u l=20u as=0.05p ad=0.05p ps=1u p
 
 * tail
 xtail tail bias vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.25 uA
-xwiretail tail vss cparasitic c=3f
 
 * sense and reference pairs
 xsensep sense inp tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak inversion weights the lower output: +9 to +17 mV at 90 mV apart
@@ -80,7 +85,6 @@ xrefb control ref tail tail sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd
 * mirror load
 xloadsense sense sense vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; short L: gain about 20 keeps the loop slow and single-pole
 xloadcontrol control sense vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xwiresense sense vss cparasitic c=3f
 .ends rrl_cmfb
 
 * Gm3: degenerated PMOS pair into the OTA first stage
@@ -88,13 +92,10 @@ xwiresense sense vss cparasitic c=3f
 
 * tail
 xtail tail bias vdd vdd sg13_lv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 3 uA: range 3 uA against gm1 x 8 mV = 1.9 uA of OTA offset
-xwiretail tail vss cparasitic c=5f
 
 * degeneration
 xdegenp tail sourcep vss rppd w=0.5u l=141u ; 73 kOhm plus 1/gm sets Gm3 to about 9 uS, Gm3/gm1 0.033-0.044: low noise into d1
 xdegenn tail sourcen vss rppd w=0.5u l=141u
-xwiresourcep sourcep vss cparasitic c=3f
-xwiresourcen sourcen vss cparasitic c=3f
 
 * pair
 xpairp d1p inp sourcep tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide: low Vsg keeps the tail saturated at 1.08 V; small gate, small leakage into int

@@ -86,7 +86,7 @@ def ota_circuit(header, netlist):
             "xbias ib pb vdd 0 bias",
             "xota sp sn d1p d1n outp outn cmc nb clk clkb 0 pb vdd 0 ota",
             "xcmfb outp outn vocm cmc nb vdd 0 cmfb",
-            "xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl",
+            "xrrl outp outn d1p d1n vicm clk clkb rst pb intcm intcm vdd 0 rrl",
             "cloadp outp 0 5p", "cloadn outn 0 5p",
             "* unity feedback at DC only: low-pass at 1.6e-13 Hz",
             "efeedback feedback 0 outp outn 1", "rlowpass feedback slow 1g", "clowpass slow 0 1k",

@@ -36,8 +36,8 @@ from pathlib import Path
 from model import blocks, ripple
 
 IP = Path(__file__).resolve().parent.parent / "ip"
-# the schematics whose devices are read by path (ota holds its own CH2; rrl uses chop)
-SCHEMATICS = (IP / "chop.sp", IP / "ota.sp", IP / "rrl.sp")
+# the schematics whose devices are read by path (each holds its own chopper)
+SCHEMATICS = (IP / "ota.sp", IP / "rrl.sp")
 
 # specification: a 1 kOhm bridge; each input sees two arms in parallel
 BRIDGE_ARM = 1e3

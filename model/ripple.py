@@ -300,7 +300,7 @@ def sense_deck(header, netlist):
              "vdd vdd 0 {vdd}", "iib ib 0 2u", f"vvicm vicm 0 {blocks.VICM}", f"vd1 d1 0 {D1_LEVEL:g}",
              "vclk clk 0 {vdd}", "vclkb clkb 0 0", "vrst rst 0 0",
              "xbias ib pb vdd 0 bias",
-             "xrrl outp outn d1 d1 vicm clk clkb rst pb vdd 0 rrl",
+             "xrrl outp outn d1 d1 vicm clk clkb rst pb intcm intcm vdd 0 rrl",
              f"voutp outp 0 dc {blocks.VOCM} ac 0", f"voutn outn 0 dc {blocks.VOCM} ac 0",
              "* Nothing sets the integrators' difference at DC: a differential 1 nS from their outputs",
              "* into their summing nodes (below 32 Hz) and 100 GOhm across each Cint, as in the stb bench.",
@@ -355,7 +355,7 @@ def reset_deck(header, netlist):
              "xarray inp inn outp outn sp sn vicm clk clkb rst t0 t1 t2 t3 t4 vdd 0 array",
              "xota sp sn d1p d1n outp outn cmc nb clk clkb rst pb vdd 0 ota",
              "xcmfb outp outn vocm cmc nb vdd 0 cmfb",
-             "xrrl outp outn d1p d1n vicm clk clkb rst pb vdd 0 rrl",
+             "xrrl outp outn d1p d1n vicm clk clkb rst pb intcm intcm vdd 0 rrl",
              "cloadp outp 0 5p", "cloadn outn 0 5p",
              ".control", "op", "let start = v(outp) - v(outn)", "print start", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -94,7 +94,7 @@ def test_runner_composes_the_deck(tmp_path):
                     ".param vid=0\n.tran 1n 1u\n.end\n")
     (tmp_path.parent / "ip").mkdir(exist_ok=True)
     (tmp_path.parent / "ip" / "rbias.sp").write_text(".subckt rbias a b vss\n.ends rbias\n")
-    lines = runner.compose(deck, header, tmp_path / "cells.spice", {"ota", "chop"}).splitlines()
+    lines = runner.compose(deck, header, tmp_path / "cells.spice", {"ota", "rrl"}).splitlines()
     assert lines[:3] == ["title line", f'.include "{header}"', f'.include "{tmp_path / "cells.spice"}"']
     assert not any("ota.sp" in line and not line.startswith("*") for line in lines)
     assert ".subckt rbias a b vss" in lines                # a cell the netlist lacks: inlined

@@ -39,7 +39,6 @@ areas and estimated wire loads (kit `cparasitic`).
 | `cmfb` | `ip/cmfb.sp`, `layout/cmfb.py` | Output common-mode feedback: the outputs' mean on a midpoint of two 10 MOhm resistors, one pair against vocm, into the OTA's load line; drawn |
 | `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop (class AB: a pull-out and a pull-in device on each summing node), a degenerated Gm3 |
 | `bias` | `ip/bias.sp`, `layout/bias.py` | Reference diode on the ib pin and its filtered copy pb; drawn |
-| `chop` | `ip/chop.sp` | Transmission-gate chopper of the OTA and the ripple loop, sized by its parent |
 | `rbias` | `ip/rbias.sp`, `layout/rbias.py` | 30 MOhm of rhigh in six pieces; drawn |
 
 Each trim bank is 31 units of 20 fF on one Metal5 plate, behind a 69 fF series capacitor from the
