@@ -14,7 +14,7 @@ sim: layout
 
 # drawn blocks: build/layout/BLOCK.gds from each block's KLayout script, and their pictures
 # doc/BLOCK_layout.png
-DRAWN := array ota cmfb bias rbias
+DRAWN := array ota cmfb bias rbias rrl
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 .PHONY: layout layout-png
 # The kit's PCell library writes its preprocessed PCell code to fixed names in TMPDIR and deletes
@@ -34,11 +34,17 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# ccia, the longest, runs beside the others (mostly single-threaded DRC, LVS and extraction); its
+# log is printed when it ends
 signoff: layout
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; status=0; \
+	signoff run signoff/ccia.toml > build/logs/ccia.log 2>&1 & ccia=$$!; \
+	for config in $(filter-out signoff/ccia.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	wait $$ccia || status=1; \
+	echo "== signoff run signoff/ccia.toml"; cat build/logs/ccia.log; exit $$status
 
 # ripple_noreset at tt: both integrators lifted (design review E1; figures with _lift07 and _liftvdd)
 # and rst never raised (R1; figures with _noreset); recorded in doc/notes/reset-off.md and

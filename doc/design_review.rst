@@ -9,8 +9,8 @@ of the first cut, which read its netlists and ran its benches. D1 to D5 come fro
 review of the signed-off design, which ran it whole and probed it at conditions that no row
 named. M1 and M2 were found while the Python model was built, and the change that M1 brought was reviewed in the same way: that review
 found no electrical fault and asked for the records that M1's row and ``doc/crossings.md`` now
-give. P1, P3 and P5 come from the review of the plan to draw the amplifier core (its other
-findings belong to blocks not drawn yet). E1 to E3 come from the review of the margins revision,
+give. P1 to P5 come from the review of the plan to draw the amplifier core (P2 and P4 concern
+the ripple loop and the bias resistors, drawn later). E1 to E3 come from the review of the margins revision,
 which ran the whole sign-off in a clean checkout and probed conditions that no row named, and Q1
 to Q5 from the review of the plan for revision 3 (a two-sided integrator loop, power-down and
 the chip-level views); Q3 to Q5 concern later work and are open.
@@ -233,6 +233,17 @@ the chip-level views); Q3 to Q5 concern later work and are open.
        extracted blocks.
      - Row ripple_ota_offset of the project's own (``ripple.ota_offset_abs_mv``, at least 2 mV
        at every corner); ``tests/test_skew.py``
+   * - P2
+     - The stb bench broke the integrators' common-mode loop on a copy built from
+       ``rrl_integrator``, ``rrl_cmfb`` and ``rrl_gm3``, subcircuits that exist only in
+       ``ip/rrl.sp``; once ``rrl`` is extracted flat they are gone, and no deck can cut a net
+       inside a flat netlist.
+     - Every margin row void, or judged on the schematic, once the ripple loop is drawn
+     - ``rrl`` has two ports, ``cmdrive`` (its common-mode amplifier's output) and ``cmcontrol``
+       (its integrators' control input), which ``ccia`` joins (net ``intcm``). The stb bench's
+       second circuit is a whole ``rrl`` instance with the two ports apart and the break between
+       them; the drawn block brings them to its edge, and the macro's assembly joins them.
+     - Rows pm_dm_a/b and pm_cm_a/b (with pm_cmint, printed) on the extracted ripple loop
    * - P3
      - The OTA alone has no balance: each load sinks the pair's 8 uA and Gm3's 1.5 uA, and nb,
        made in the OTA, biases the CMFB; a bench with cmc at a fixed voltage, no Gm3 current or
@@ -242,6 +253,14 @@ the chip-level views); Q3 to Q5 concern later work and are open.
        reset (Gm3's DC current into d1p and d1n), a DC-only differential feedback path and 5 pF a
        side, and reads A0 at 0.1 Hz; ``cmfb_sense`` loads cmc and feeds nb as the OTA does.
      - Rows ota_a0 and cmfb_cm_error on the extracted blocks
+   * - P4
+     - A longer Rb is no noise lever: rhigh is a distributed RC line whose real admittance at
+       20 kHz saturates near 1/21 MOhm beyond about 30 MOhm, so Rb stays 33 nV at tt and 45 nV at
+       ff_hot, which left too little for everything else under the first noise target.
+     - The noise target was out of reach by arithmetic
+     - Targets of 45 nV at tt and 60 nV at every corner with Rb as it is; the OTA and the ripple
+       loop brought down instead (``doc/notes/noise-margin.md``).
+     - Rows noise_tt_margin and noise_margin of the project's own, with the noise bench's parts
    * - P5
      - The gain budget's 78 dB of OTA gain assumed C_T = 9.5 pF; as built C_T is 10.7 pF (the
        input pair's gate), a noise gain of 26.7, where 78 dB loses 0.34 %.

@@ -37,7 +37,7 @@ areas and estimated wire loads (kit `cparasitic`).
 | `array` | `ip/array.sp`, `layout/array.py` | CH1, Cin, CH3, Cfb0, the two trim banks, trim switches, reset switches; drawn |
 | `ota` | `ip/ota.sp`, `layout/ota.py` | Cascoded PMOS-input first stage in weak inversion, CH2, NMOS common-source second stage, Miller capacitors, 10 pF between the outputs, a reset gate across the first stage's outputs; drawn |
 | `cmfb` | `ip/cmfb.sp`, `layout/cmfb.py` | Output common-mode feedback: the outputs' mean on a midpoint of two 10 MOhm resistors, one pair against vocm, into the OTA's load line; drawn |
-| `rrl` | `ip/rrl.sp` | Csense, CH4, two Miller integrators with their common-mode loop (class AB: a pull-out and a pull-in device on each summing node), a degenerated Gm3 |
+| `rrl` | `ip/rrl.sp`, `layout/rrl.py` | Csense, CH4, two Miller integrators with their common-mode loop (class AB: a pull-out and a pull-in device on each summing node), a degenerated Gm3; the common-mode amplifier's output and the integrators' control input are two ports that `ccia` joins; drawn |
 | `bias` | `ip/bias.sp`, `layout/bias.py` | Reference diode on the ib pin and its filtered copy pb; drawn |
 | `rbias` | `ip/rbias.sp`, `layout/rbias.py` | 30 MOhm of rhigh in six pieces; drawn |
 
