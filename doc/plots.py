@@ -31,7 +31,7 @@ SOURCES = {
     "model_gain": "model against transistors",
     "trim_choice": "model, 2000 draws",
 }
-TRANSISTORS = "transistors: array, OTA, CMFB, bias, Rb extracted"
+TRANSISTORS = "transistors: every block extracted"
 
 
 class ResultsError(Exception):

@@ -5,16 +5,25 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw                                     # noqa: E402
-from draw import box, hline, vline, stack, label, pcell, um, group, ring   # noqa: E402
+from draw import box, hline, vline, stack, label, pcell, um, bbox, group, ring   # noqa: E402
+import pya                                      # noqa: E402
 
 # sizes (um), from ip/cmfb.sp; every transistor is drawn finger by finger, 1 um a finger
 SENSE = (1.0, 8.0)              # xsen, xref: 2 fingers each
 TAIL = (1.0, 4.0)               # xtail: 2 fingers
 LOAD = (1.0, 4.0)               # xcmdio, xcmdum: 17 fingers each; xcmmir: 5
 RSENSE = (0.5, 1544.0)          # rhigh w, l of each of the four sense resistors
-PIECES = 32                     # straight pieces a resistor, in series (LVS merges them)
+LEGS = 24                       # each resistor one rhigh PCell folded into 24 legs (b = 23, odd: both
+                                # heads at the bottom), so the extraction holds the schematic's four
+                                # devices; as 128 straight pieces they made the clocked bench at tt take
+                                # 93 s on one thread instead of 71 s
+PS = 0.18                       # leg spacing, the PCell's minimum: legs at a 0.68 um pitch
+L_LEG = 63.20                   # PCell l, one leg. The extraction (Magic, along the centre line) reads
+                                # 24 l + 23 x 1.18 = 1543.9 um, the schematic's 1544, and hands it to the
+                                # kit model with b = 0, so that is what the macro simulates (the model
+                                # given the PCell's l and b would read 24 l + 23 x 0.677 = 1532.4 um)
+GAP_R = 0.5                     # between the two resistors of a side: neighbouring heads 1 um apart
 CSENSE = 18.2                   # feed-forward MIM side
-PITCH_R = 1.0                   # resistor piece pitch: heads' Metal1 0.54 apart
 RING = 0.6                      # substrate ring width
 GAP = 3.0                       # strings to the transistors
 CAP_GAP = 6.0                   # between the two MIMs, about the axis
@@ -74,35 +83,46 @@ def mx(x):
 
 
 # ---------------------------------------------------------------- sense strings
-# outp and outn each through 2 x 1544 um of rhigh to the midpoint cm, as 64 straight pieces joined
-# by Metal1 at alternate ends; the n string is the p string mirrored about the axis, piece by piece,
-# so the two halves of the divider see the same surroundings
+# outp and outn each through 2 x 1544 um of rhigh to the midpoint cm: on each side two folded
+# PCells, the output's end at the outer one's outer head, joined to the inner one at the bottom by
+# Metal1, whose inner head is cm; the n side is the p side mirrored about the axis, so the two
+# halves of the divider see the same surroundings
 YR = 1.0                        # bodies' lower ends
-LP = RSENSE[1] / PIECES         # 48.25 um a piece
-N = 2 * PIECES                  # pieces a side: outp end at piece 0 (outside), cm at the last
-XL = CORE_L - GAP - N * PITCH_R  # p side's piece 0
+W_R = LEGS * (RSENSE[0] + PS) - PS                  # one resistor's width
+XL = CORE_L - GAP - 2 * W_R - GAP_R                 # p side's outer resistor, left edge
 for side in (1, -1):
-    xs = [XL + k * PITCH_R if side == 1 else mx(XL + k * PITCH_R) - RSENSE[0] for k in range(N)]
-    for x in xs:
-        pcell("rhigh", {"w": um(RSENSE[0]), "l": um(LP), "b": "0"}, x, YR)
-    for k in range(N - 1):
-        yj = YR + LP + 0.28 if k % 2 == 0 else YR - 0.28     # heads' Metal1 centre
-        a, b = sorted((xs[k], xs[k + 1]))
-        box("m1", a + 0.02, yj - 0.15, b + 0.48, yj + 0.15)
-    # EXTBlock and nSD over the pieces (Magic's GDS drops them); pSD and SalBlock joined across the gaps
-    a, b = min(xs), max(xs)
-    for layer in ("extblock", "nsd", "psd"):
-        box(layer, a - 0.18, YR - 0.61, b + 0.68, YR + LP + 0.61)
-    box("salblock", a - 0.2, YR, b + 0.7, YR + LP)
+    heads, imp = [], {layer: pya.DBox() for layer in ("psd", "nsd", "extblock", "salblock")}
+    for k in range(2):
+        x = XL + k * (W_R + GAP_R)
+        t = pya.DTrans(pya.DVector(x, YR)) if side == 1 else pya.DTrans(pya.DVector(mx(x), YR)) * pya.DTrans.M90
+        cell = layout.create_cell("rhigh", "SG13_dev", {"w": um(RSENSE[0]), "l": um(L_LEG), "b": str(LEGS - 1),
+                                                        "ps": um(PS)})
+        top.insert(pya.DCellInstArray(cell.cell_index(), t))
+        m1 = sorted((t * sh.dbbox() for sh in cell.each_shape(draw.L["m1"])), key=lambda b: side * b.center().x)
+        assert len(m1) == 2, m1
+        heads.append((m1[0], m1[-1]))               # (outer head, inner head) on this side
+        for layer in imp:
+            imp[layer] += t * bbox(cell, layer)
+    j = heads[0][1] + heads[1][0]                   # the middle node: outer's inner head to inner's outer head
+    box("m1", j.left, j.bottom, j.right, j.top)
+    # EXTBlock, nSD and pSD over both resistors (Magic's GDS drops the first two), SalBlock over
+    # their bodies, closing the gap between them
+    for layer in ("psd", "nsd", "extblock"):
+        b = imp[layer]
+        box(layer, b.left, b.bottom, b.right, b.top)
+    b = imp["salblock"]
+    box("salblock", b.left, YR, b.right, b.top)
     # cm end: down to the cm line
-    x_cm = xs[-1] + 0.25
-    vline("m1", x_cm, YR - 0.28, Y_CMBUS, 0.3)
+    x_cm = heads[1][1].center().x
+    vline("m1", x_cm, heads[1][1].center().y, Y_CMBUS, 0.3)
     stack(x_cm, Y_CMBUS, "m1", "m2")
-    # output end: down and out to the output's column outside the string
-    x_out = xs[0] + 0.25
-    vline("m1", x_out, YR - 0.28, Y_CMBUS, 0.3)
+    # output end: down to a via stack, out to the output's column outside the string
+    x_out = heads[0][0].center().x
+    vline("m1", x_out, heads[0][0].center().y, Y_CMBUS, 0.3)
     stack(x_out, Y_CMBUS, "m1", "m3")
-hline("m2", Y_CMBUS, XL + (N - 1) * PITCH_R + 0.25, mx(XL + (N - 1) * PITCH_R + 0.25), 0.3)
+    if side == 1:
+        X_CM, X_OUT_END = x_cm, x_out
+hline("m2", Y_CMBUS, X_CM, mx(X_CM), 0.3)
 stack(cols_n["cm"], Y_CMBUS, "m2", "m3")
 
 # ---------------------------------------------------------------- feed-forward MIMs
@@ -125,7 +145,7 @@ for side in (1, -1):
     stack(x_tab, Y_CAPMID, "m4", "m5")
     hline("m4", Y_CAPMID, f(X_OUT), x_tab, 0.4)        # Metal4: over the load rows' columns
     stack(f(X_OUT), Y_CAPMID, "m3", "m4")
-    hline("m3", Y_CMBUS, f(X_OUT), f(XL + 0.25), 0.4)
+    hline("m3", Y_CMBUS, f(X_OUT), f(X_OUT_END), 0.4)
     vline("m3", f(X_OUT), Y_CMBUS, Y_CAPMID, 0.4)
 
 # ---------------------------------------------------------------- load rows to the sense row

@@ -17,9 +17,10 @@ PIECES = 6                      # one folded PCell a piece: six extracted device
 LEGS = 10                       # legs a piece (b = 9 bends, odd so both heads sit at the bottom); more legs
                                 # make the cell wider and shorter
 L_LEG = 153.79                  # PCell l, one leg. The bends count differently for each reader: the kit
-                                # model (extracted l and b) reads 10 l + 9 x 0.677 = 1544.0 um, the schematic's
-                                # length; LVS (Magic, along the centre line) 10 l + 9 x 1.18 = 1548.5 um, +0.29 %
-                                # inside its 1 %. Sized for the model, which is what the macro simulates
+                                # model given the PCell's l and b reads 10 l + 9 x 0.677 = 1544.0 um, the
+                                # schematic's length; the extraction (Magic, along the centre line) reads
+                                # 10 l + 9 x 1.18 = 1548.5 um, +0.29 % (inside LVS's 1 %), and hands it to the
+                                # kit model with b = 0, so the macro simulates 1548.5 um
 PS = 0.18                       # leg spacing, the PCell's minimum: legs at a 0.68 um pitch
 GAP = 0.5                       # between pieces: neighbouring heads 1 um apart, as in the CMFB's strings
 RING = 0.6                      # substrate ring width
