@@ -26,10 +26,10 @@ DC current (Gm3) into the first stage's outputs, ahead of CH2.
 ## Blocks
 
 Every block is a hand-written SPICE subcircuit under `ip/`, on the kit's devices only
-(sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rhigh, rppd). Five blocks are drawn (the array, the
-OTA, the CMFB, the bias and the bias resistor) and every bench of the macro simulates them from
-their extracted layouts; the ripple loop is not drawn yet, and its schematic carries junction
-areas and estimated wire loads (kit `cparasitic`).
+(sg13_lv_nmos and sg13_lv_pmos, cap_cmim, rhigh, rppd). Every leaf block is drawn (the array, the
+OTA, the CMFB, the ripple loop, the bias and the bias resistor), and every bench of `signoff/ccia.toml`
+simulates them from their extracted layouts, with the top level's wires as estimated loads (kit
+`cparasitic`) in `ip/ccia.sp`; `signoff/macro.toml` extracts the assembled macro whole.
 
 | Block | File | Contents |
 |---|---|---|
@@ -49,18 +49,22 @@ the banks below it, and the choppers with their halves mirrored.
 
 ![Array layout](doc/array_layout.png)
 
-The OTA, the CMFB, the bias and the bias resistor are drawn the same way, one short script each on the helpers in
-`layout/draw.py`. The OTA's input pair is a cross-coupled quad of fingers with dummies at the row
+The OTA, the CMFB, the ripple loop, the bias and the bias resistor are drawn the same way, one short script each on
+the helpers in `layout/draw.py`. The OTA's input pair is a cross-coupled quad of fingers with dummies at the row
 ends, its loads and cascodes are interdigitated, CH2's halves and the Miller capacitors with
 their zero resistors are mirrored about the axis, and the clocks stay off the summing-node inputs
 and d1p/d1n; the CMFB's sense devices and the bias diodes are common-centroid; each block has its
 substrate and well ties around it. The bias resistor is six rhigh pieces, each one PCell folded into
-ten legs, so that its extraction holds six devices as the schematic does. Areas: array 62687, OTA
-21301, CMFB 18823, bias 3115, bias resistor 7375 um^2.
+ten legs, so that its extraction holds six devices as the schematic does; the CMFB's four sense
+resistors are likewise one folded PCell each. The ripple loop's p half is drawn once and mirrored
+about its axis with the nets swapped (both integrators with their Cint, CH4's halves, Gm3's pair
+and its interleaved degeneration resistors, the common-mode amplifier's pair); its clocks run down
+the side away from the sense nodes (`doc/notes/rrl-layout.md`). Areas: array 62687, OTA 21301, CMFB 13713, ripple loop 9151,
+bias 3115, bias resistor 7375 um^2.
 Each drawn block has its own configuration (`signoff/BLOCK.toml`: DRC, LVS, extraction, one
 bench and one planted layout fault).
 
-![OTA layout](doc/ota_layout.png) ![CMFB layout](doc/cmfb_layout.png) ![Bias layout](doc/bias_layout.png) ![Bias resistor layout](doc/rbias_layout.png)
+![OTA layout](doc/ota_layout.png) ![CMFB layout](doc/cmfb_layout.png) ![Bias layout](doc/bias_layout.png) ![Bias resistor layout](doc/rbias_layout.png) ![Ripple loop layout](doc/rrl_layout.png)
 
 ## Ports
 
