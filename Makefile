@@ -13,20 +13,30 @@ sim: layout
 	signoff sim signoff/ccia.toml clocked --corner $(CORNER) --out build/sim
 
 # drawn blocks: build/layout/BLOCK.gds from each block's KLayout script, and their pictures
-# doc/BLOCK_layout.png
+# doc/BLOCK_layout.png; then the macro assembled from them (build/layout/ccia.gds, layout/ccia.py),
+# its LEF (build/layout/ccia.lef: Magic's abstract, layout/lef.tcl, with each pin's direction and
+# use added by layout/lef_pins.py) and its netlist for LVS (build/layout/ccia_lvs.sp: ip/ccia.sp
+# without the wire-load estimates, the kit's cparasitic, which the kit's netgen setup ignores as not
+# extractable and signoff's lvs refuses as ideal elements)
 DRAWN := array ota cmfb bias rbias rrl
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout layout-png
 # The kit's PCell library writes its preprocessed PCell code to fixed names in TMPDIR and deletes
 # them after loading, so two KLayout runs at once (sign-off builds faults side by side) collide:
 # each run gets a folder of its own.
 layout:
 	@set -e; tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; \
-	for block in $(DRAWN); do TMPDIR=$$tmp $(KLAYOUT) -r layout/$$block.py; done
+	for block in $(DRAWN); do TMPDIR=$$tmp $(KLAYOUT) -r layout/$$block.py; done; \
+	TMPDIR=$$tmp $(KLAYOUT) -r layout/ccia.py
+	@rm -f build/layout/ccia.lef
+	$(MAGIC) layout/lef.tcl > build/layout/ccia.lef.log 2>&1 || (cat build/layout/ccia.lef.log; exit 1)
+	$(PYTHON) layout/lef_pins.py build/layout/ccia.lef
+	grep -v -i -w cparasitic ip/ccia.sp > build/layout/ccia_lvs.sp
 
 layout-png: layout
 	@set -e; tmp=$$(mktemp -d); trap 'rm -rf "$$tmp"' EXIT; \
-	for block in $(DRAWN); do TMPDIR=$$tmp $(KLAYOUT) -rd cell=$$block -r layout/plot.py; done
+	for block in $(DRAWN) ccia; do TMPDIR=$$tmp $(KLAYOUT) -rd cell=$$block -r layout/plot.py; done
 
 # unit tests of the project's measurements and model, then the layout and sign-off of every configuration
 test: unit signoff
