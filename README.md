@@ -66,19 +66,42 @@ bench and one planted layout fault).
 
 ![OTA layout](doc/ota_layout.png) ![CMFB layout](doc/cmfb_layout.png) ![Bias layout](doc/bias_layout.png) ![Bias resistor layout](doc/rbias_layout.png) ![Ripple loop layout](doc/rrl_layout.png)
 
+The hard macro is assembled from the drawn blocks by `layout/ccia.py` (`make layout`), 272.8 x
+833.24 um (227308 um^2). From the top: the array (its inputs at the top edge), the two bias
+resistors (one cell placed twice, side by side) between it and the OTA, the OTA mirrored in y so
+that its input pair and sp/sn face the array, the ripple loop with the bias line on its left, and
+the CMFB, all centred on one mirror axis. Straight wires in the channels between them join the
+blocks' pins, found from their labels: Metal3 vertical, Metal4 horizontal, sp and sn on TopMetal2
+at equal length; outp runs down the left side and outn down the right; the clocks come down the
+right side from the top edge, and none of their wires crosses sp, sn, d1p or d1n or comes within
+20 um of them; the supplies are a TopMetal2 ring with Metal4 spokes into each block. The channel
+rows were ordered after the first extraction showed the outputs coupled to a trim bit, cmc and a
+clock (`doc/notes/macro-channel-coupling.md`). `make layout` also writes the LEF
+(`build/layout/ccia.lef`: Magic's abstract, `layout/lef.tcl`, with each pin's direction and use
+added by `layout/lef_pins.py`) and the netlist for the macro's LVS, `ip/ccia.sp` without its
+wire-load estimates (`doc/notes/macro-lvs-wire-loads.md`). `signoff/macro.toml` signs it off: DRC,
+LVS against the schematics, the LEF against the layout, row macro_gain from the clocked bench on
+the flat extraction of the whole macro, and a planted swap of the vocm and vicm pins in the
+assembly, caught by LVS.
+
+![Macro layout](doc/ccia_layout.png)
+
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| inp, inn | input | Bridge input |
-| outp, outn | output | Differential output, 5 pF load each |
-| vdd, vss | supply | 1.08 to 1.32 V |
-| ib | bias | Reference current, 2 uA drawn out of the pin |
-| vocm | bias | Output common mode, 0.6 V |
-| vicm | bias | Summing-node level, 0.35 V; the reset ties the summing nodes to it |
-| clk, clkb | clock | Complementary 20 kHz; clk high: every chopper straight |
-| rst | input | High at power-up: clears Cin, Cfb, the outputs and the integrators, and sets the summing nodes to vicm |
-| t4..t0 | input | Trim code, static 0 or vdd; Cfb = LSB (182.4 + code) |
+| Port | Direction | Function | Pin: metal, edge, position |
+|---|---|---|---|
+| inp, inn | input | Bridge input | Metal3, top, x = -15.9 and +15.9 um |
+| outp, outn | output | Differential output, 5 pF load each | Metal3, bottom, x = -81.68 and +81.68 um |
+| vdd, vss | supply | 1.08 to 1.32 V | TopMetal2 straps: vdd along the top, vss along the bottom |
+| ib | bias | Reference current, 2 uA drawn out of the pin | Metal4, left, y = 99.79 um |
+| vocm | bias | Output common mode, 0.6 V | Metal3, bottom, x = +34.72 um |
+| vicm | bias | Summing-node level, 0.35 V; the reset ties the summing nodes to it | Metal4, left, y = 329.11 um |
+| clk, clkb | clock | Complementary 20 kHz; clk high: every chopper straight | Metal3, top, x = +100.01 and +99.01 um |
+| rst | input | High at power-up: clears Cin, Cfb, the outputs and the integrators, and sets the summing nodes to vicm | Metal3, top, x = +101.01 um |
+| t4..t0 | input | Trim code, static 0 or vdd; Cfb = LSB (182.4 + code) | Metal4, right, y = 497.95 (t4) down to 494.35 um (t0), 0.9 um apart |
+
+Pin positions are the centres of the LEF's pin shapes (`build/layout/ccia.lef`), x from the macro's
+mirror axis, y from its bottom edge; the macro is 272.8 x 833.24 um.
 
 The trim code is chosen once at production test. Measure the gain at code 16, 27 C and 1.2 V, as
 (vout(+10 mV) - vout(-10 mV))/20 mV so that the offset cancels, and give it to
@@ -91,64 +114,68 @@ quantisation is +-0.25 % of gain.
 The datasheet, `doc/datasheet.md`, gives every row at each corner with its source, the model
 beside the transistors, the noise by part and its largest devices, the chopper-edge spikes, the
 production trim step by step and the main curves. The table below repeats the worst figure of
-each row from the same run, `signoff run signoff/ccia.toml` at commit 7203d17 (within a clean-clone
-`.ci/run`): the array, the OTA,
-the CMFB, the bias and the bias resistors extracted from their drawn layouts, the ripple loop from
-its schematic, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot
+each row from the same run, `signoff run signoff/ccia.toml` at commit c33a166 (within a clean-clone
+`.ci/run`): every block (array, OTA, CMFB, ripple loop, bias and bias resistors) extracted from its
+drawn layout, the wiring between them as estimated loads, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot
 (ff, 1.32 V, 70 C, passives bcs). It ended in SIGNOFF PASS with both planted circuit faults
 caught.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Gain, untrimmed, mid code, 10 mV | 19.4 to 20.6 | 19.983 | ff_hot | transistors |
-| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.983 | ff_hot | transistors |
-| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.981 | ff_hot | transistors, 5 samples a corner |
-| Gain after trim, stretch | 19.94 to 20.06 | 19.981 | ff_hot | transistors, 5 samples a corner |
-| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -18.6 uV | ff_hot | transistors, 20 samples a corner |
+| Gain, untrimmed, two-point from +-20 mV (own row) | 19.4 to 20.6 | 19.982 | ff_hot | transistors |
+| Gain, code chosen at 27 C and held | 19.8 to 20.2 | 19.980 | ff_hot | transistors, 5 samples a corner |
+| Gain after trim, stretch | 19.94 to 20.06 | 19.980 | ff_hot | transistors, 5 samples a corner |
+| Input offset, untrimmed, mean +- 3 sigma | +-60 uV | -18.7 uV | ff_hot | transistors, 20 samples a corner |
 | Ripple loop settling, 2 mV OTA offset | 1 ms | 0.175 ms | tt, ss_cold | transistors |
-| Reversed ripple over first ripple | 18 % | 4.8 % | ff_hot | transistors |
-| Output ripple, 1 to 2 ms | 12 mVpp | 1.65 mVpp | ss_cold | transistors |
+| Reversed ripple over first ripple | 18 % | 4.9 % | ff_hot | transistors |
+| Output ripple, 1 to 2 ms | 12 mVpp | 1.60 mVpp | ss_cold | transistors |
 | Drift of the mean output, 1 to 2 ms | 1 mV/ms | 0.0050 mV/ms | ss_cold | transistors |
 | Ripple loop settling from both integrators lifted to 0.7 V and to vdd - 0.1 V (own row) | 1 ms | 0.175 ms | every corner | transistors |
 | OTA offset that the ripple bench ran with (own row) | at least 2 mV in size | 2.34 mV | ss_cold | transistors, skewed copy of the extracted OTA |
 | Input impedance | 2 MOhm | 2.60 MOhm | ss_cold | transistors |
-| Input noise at 100 Hz | 100 nV/rtHz | 56.7 nV/rtHz | ff_hot | model, estimate from .noise |
+| Input noise at 100 Hz | 100 nV/rtHz | 56.8 nV/rtHz | ff_hot | model, estimate from .noise |
 | Input noise at 100 Hz, design target at tt (own row) | 45 nV/rtHz | 43.6 nV/rtHz | tt | model, estimate from .noise |
-| Input noise at 100 Hz, design target (own row) | 60 nV/rtHz | 56.7 nV/rtHz | ff_hot | model, estimate from .noise |
-| Phase margin, differential, held straight or crossed | 50 deg | 67.5 deg | ff_hot | transistors |
-| Phase margin, weaker common-mode loop | 50 deg | 70.5 deg | ff_hot | transistors |
-| Supply current | 50 uA | 41.6 uA | tt | transistors |
+| Input noise at 100 Hz, design target (own row) | 60 nV/rtHz | 56.8 nV/rtHz | ff_hot | model, estimate from .noise |
+| Phase margin, differential, held straight or crossed | 50 deg | 67.4 deg | ff_hot | transistors |
+| Phase margin, weaker common-mode loop | 50 deg | 70.6 deg | ff_hot | transistors |
+| Supply current | 50 uA | 41.7 uA | tt | transistors |
 | Model against transistors, gain | 0.3 % | 0.14 % | ss_cold | model and transistors |
 | Trim choice over the model's 2000 draws | 0 misses | 0 | every corner | model |
 | Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.55 mV | ff_hot | transistors |
-| Output common mode minus vocm at +20 mV and -20 mV (own rows) | +-50 mV | 3.6 mV | ss_cold | transistors |
+| Output common mode minus vocm at +20 mV and -20 mV (own rows) | +-50 mV | -8.6 mV | ff_hot | transistors |
 | Chopper-edge spike of the output at 10 mV (own row) | 20 mV | 16.7 mV | ss_cold | transistors |
 | Bias resistor, extracted, from the model bench's block run (own row, stands in for rb) | at least 10 MOhm | 20.4 MOhm | ff_hot | extracted rbias |
+| Gain of the whole macro extracted flat, mid code, 10 mV (macro_gain, `signoff/macro.toml`) | 19.4 to 20.6 | 19.976 | ff_hot | flat extraction of the assembled macro |
 
-"Transistors" means the whole macro in ngspice with the array, OTA, CMFB, bias and bias resistors
-extracted. The
+"Transistors" means the whole macro in ngspice with every block extracted. The
 common-mode margin is the lesser of the output CMFB loop and the ripple loop's integrator loop,
-which has 90 deg at every corner. The noise is an estimate: `.noise` with the choppers held at
+which has 89.7 to 90.8 deg; stb breaks that loop between the drawn ripple loop's ports cmdrive and
+cmcontrol, which `ccia` joins. The output common mode at +-20 mV moved from within 3.6 mV to
+-8.6 mV of vocm when the ripple loop was first simulated extracted (a ccia run with the CMFB still in
+128 pieces read -8.56 mV, so the CMFB's folding did not move it); the cause was not traced. The noise is an estimate: `.noise` with the choppers held at
 20 kHz and its odd harmonics, each part folded by the model. The 2 mV OTA offset of the ripple
 bench comes from a width skew of 0.08 on the p-side input fingers, written into a copy of the
 extracted OTA's netlist (`model/skew.py`, run by `benches/skewed.py`); the bench prints the
 offset it ran with: -2.52, -2.34 and -2.81 mV at tt, ss_cold and ff_hot. The macro's own OTA
-carries no skew. At +-20 mV of input the spike is at most 32.5 mV (ss_cold), and the output is
+carries no skew. At +-20 mV of input the spike is at most 32.4 mV (ss_cold), and the output is
 back within 1 mV of its level 2.5 us after an edge at the most; the datasheet gives the sampling
 window.
 
 Each drawn block's own configuration, from `signoff run` on it (extracted layout, tt / ss_cold /
-ff_hot, each at commit 16df1e9, each SIGNOFF PASS with its planted fault caught):
+ff_hot, each at commit c33a166 within the clean-clone `.ci/run`, each SIGNOFF PASS with its planted fault
+caught but rbias, below; the macro's own configuration is under Blocks):
 
 | Block | Row | Limit | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|---|
 | array | Cin over Cfb at code 16, array_ratio | 19.4 to 20.6 | 20.027 | 20.029 | 20.024 | 62687 um^2 |
 | ota | DC gain a0_db, ota_a0 | at least 80 dB | 91.1 | 92.6 | 85.0 | 21301 um^2 |
-| cmfb | cm_error_mv, cmfb_cm_error | +-50 mV | -0.005 | 0.004 | 0.001 | 18823 um^2 |
+| cmfb | cm_error_mv, cmfb_cm_error | +-50 mV | -0.002 | 0.002 | 0.007 | 13713 um^2 |
+| rrl | ve_mv, mean +- 3 sigma of 20 samples, rrl_offset | +-5 mV | -1.59 to 1.89 | -1.58 to 1.89 | -1.62 to 1.92 | 9151 um^2 |
 | bias | unit_ua, one pb unit, bias_unit | 0.9 to 1.1 uA | 1.006 | 0.996 | 1.014 | 3115 um^2 |
 | rbias | rb_mohm, rb | at least 10 MOhm | not run (below) | | | 7375 um^2 |
 
-The bias resistor's configuration (commit 0f04f89) ends in SIGNOFF OPEN: DRC, LVS, extraction and
+The bias resistor's configuration ends in SIGNOFF OPEN: DRC, LVS, extraction and
 its planted layout fault pass, but signoff refuses the rb_value deck, because the locked row's
 corners set vdd and the deck never uses it; the resistor has no supply pin, and the reason that
 signoff asks for belongs on the locked row. `signoff/pending` holds it as a `tool:` row, and row
@@ -157,8 +184,8 @@ the extracted cell.
 
 The crossings of the specification's ranges that the corners leave out are recorded in
 `doc/crossings.md` (`make crossings`, outside CI). A clocked millisecond of the whole circuit
-(`make sim`) took about 105 s on one thread at tt with four blocks extracted (three such runs
-side by side, below). The supply current is 33.3, 41.6 and 49.8 uA at 1.6, 2.0 and 2.4 uA into ib
+(`make sim`) took 71 s on one thread at tt with every block extracted (two such runs side by side;
+93 s while the CMFB's sense resistors were 128 straight pieces). The supply current is 33.3, 41.6 and 49.8 uA at 1.6, 2.0 and 2.4 uA into ib
 (`signoff sim signoff/ccia.toml clocked --corner tt --at=ibias=1.6u,2u,2.4u`, at commit 16df1e9),
 with the gain 19.999, 19.997 and 19.992.
 
@@ -173,8 +200,8 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 | Command | What it does |
 |---|---|
 | `make test` | Unit tests, the drawn blocks' layouts, then `signoff run` on every configuration in `signoff/` (the test command) |
-| `make layout` | Draws the array, OTA, CMFB, bias and bias resistor into `build/layout/BLOCK.gds` |
-| `make layout-png` | Writes the pictures `doc/BLOCK_layout.png` from the layouts |
+| `make layout` | Draws the blocks into `build/layout/BLOCK.gds`, assembles the macro (`build/layout/ccia.gds`) and writes its LEF and its netlist for LVS |
+| `make layout-png` | Writes the pictures `doc/BLOCK_layout.png` and `doc/ccia_layout.png` from the layouts |
 | `make sim` | The clocked bench at one corner (`CORNER=tt`): gain, input impedance, supply current, chopper-edge spike; draws the blocks first |
 | `make crossings` | The shortest benches at the crossings of the specification's ranges, outside CI; draws the blocks first |
 | `make reset-off` | The ripple_noreset bench at tt: both integrators lifted, and rst never raised |
@@ -182,8 +209,9 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 | `signoff sim signoff/ccia.toml BENCH --corner tt` | One bench at one corner while designing |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took and prints
-`signoff/pending`. A clean-clone run at commit 7203d17 took 1140 s for `make test` on 8 cores (116 CPU-minutes
-of user time), and ended green.
+`signoff/pending`. A clean-clone run at commit c33a166 took 1262 s for `make test` on 8 cores (133 CPU-minutes
+of user time), and ended green: every configuration SIGNOFF PASS but rbias, OPEN on its `tool:` row.
+`make signoff` runs the sign-off of ccia, the longest, beside the others.
 
 ## Benches
 
@@ -203,26 +231,28 @@ of user time), and ended green.
 | `cmfb_sense` | deck, in `signoff/cmfb.toml` | cm_error_mv, the common-mode shift that restores cmc with the outputs at vocm +- 0.2 V |
 | `bias_copy` | deck, in `signoff/bias.toml` | unit_ua, one pb unit cell's current with 2 uA out of ib |
 | `rb_value` | deck, in `signoff/rbias.toml` | rb_mohm, the DC resistance at 10 mV across it, b at 0.35 V |
+| `rrl_offset` | deck, in `signoff/rrl.toml` | ve_mv, the integrators' differential input offset with CH4's injection: the slope of intp - intn (period means at 0.15 and 0.55 ms) over the nominal 4 fch Cs/Cint, with both sense inputs at 0.6 V, d1p and d1n at 0.45 V and the clocks running; sumdiff_mv, the summing nodes' mean difference |
+| `clocked` | deck, in `signoff/macro.toml` | as above, on the flat extraction of the whole macro (row macro_gain) |
 
 Every bench of the macro feeds it from a 1 kOhm bridge on its own supply, drives the clocks
 through 1 kOhm with 10 ns edges (first edge at 25 us), holds rst high through the operating point
 and releases it at 5 us, and loads each output with 5 pF. The stb bench holds the choppers, breaks
 the loop at the OTA outputs with Middlebrook's double injection, breaks the integrators'
-common-mode loop on a copy of the ripple loop's blocks, and reads each margin at the last downward
+common-mode loop on a second ripple loop whose ports cmdrive and cmcontrol are apart, and reads each margin at the last downward
 0 dB crossing.
 
 ## Open items
 
 Every row of the specification and every row of the project's own is met at every corner with
-the array, OTA, CMFB and bias extracted, and every planted fault is caught: in ccia the bias
-resistors a tenth as long (row noise) and the Miller capacitors a tenth of their side, written
-into the schematic and the drawn OTA alike (row pm_dm_a); in each drawn block's own configuration
-one slip in its layout script (a Cin unit wired to the other side, an input-pair finger's drain
-on the other side, and a bias diode's gate on the wrong track, each caught by LVS; the CMFB's
-midpoint line drawn onto outn's end of its string, caught by row cmfb_cm_error). The ripple
-loop and the macro are not drawn yet: `signoff/pending` holds their rows (rrl_offset, macro_gain),
-whose limits are in the project's copy of the lock, and the bias resistor's row rb, whose deck
-signoff refuses (a `tool:` row; rb_extracted stands in). The reset is
+every block extracted, and every planted fault is caught: in ccia the bias resistors a tenth as
+long (row noise) and the Miller capacitors a tenth of their side, written into the schematic and
+the drawn OTA alike (row pm_dm_a); in each drawn block's own configuration one slip in its layout
+script (a Cin unit wired to the other side, an input-pair finger's drain on the other side, a bias
+diode's gate on the wrong track, the n integrator's Cint with its plates on the other side, each
+caught by LVS; the CMFB's midpoint line drawn onto outn's end of its string, caught by row
+cmfb_cm_error; the bias resistor's last piece hanging from the wrong head, caught by LVS); in the
+macro the vocm and vicm pins swapped, caught by LVS. `signoff/pending` holds one item: the bias
+resistor's row rb, whose deck signoff refuses (a `tool:` row; rb_extracted stands in). The reset is
 required: with rst never raised the output starts railed and the ripple loop settles only after
 0.9 ms (ff_hot), 1.5 ms (tt) or more than 2 ms (ss_cold) (`doc/notes/reset-off.md`); a lift of both
 integrators in use is pulled back by their two-sided common-mode control

@@ -63,47 +63,48 @@ ripple loop settles only after 0.9 to more than 2 ms (see Limitations).
 
 The characteristics below are the rows of the sign-off, at the corners tt (typical, 1.2 V,
 27 C), ss_cold (slow, 1.08 V, 0 C, passives at their worst) and ff_hot (fast, 1.32 V, 70 C,
-passives at their best). Transistor rows simulate the whole macro in ngspice with the capacitor
-array, the OTA, the CMFB, the bias and the bias resistors extracted from their drawn layouts, and
-the ripple loop from its schematic. The offset is
+passives at their best). Transistor rows simulate the whole macro in ngspice with every block
+(the capacitor array, the OTA, the CMFB, the ripple loop, the bias and the bias resistors)
+extracted from its drawn layout and the wiring between the blocks as estimated loads; row
+macro_gain (below, under Layout) simulates the assembled macro extracted whole. The offset is
 the mean plus and minus three sigma of 20 fixed-seed mismatch samples at each corner, and the
 trimmed gain covers 5 samples at each corner, with the code chosen at 27 C on the same sample and
 held. Model rows come from the Python model, whose every parameter comes from block simulations
 that its bench runs at the same corner.
 
 <!-- results table: written by doc/plots.py (make plots); do not edit by hand -->
-Made from `signoff run signoff/ccia.toml, commit 7203d17, 2026-12-22`.
+Made from `signoff run signoff/ccia.toml, commit c33a166, 2026-12-23`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst | Source |
 |---|---|---|---|---|---|---|
-| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.997 |  |  | 19.997 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.997 | 19.991 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.992 to 20.009 | 19.985 to 20.001 | 19.981 to 19.997 | 19.981 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -10.218 to 8.0727 | -8.4753 to 6.12 | -18.636 to 15.067 | -18.636 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.175 | 0.175 | 0.12501 | 0.175 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.3118 | 0.021205 | 4.7683 | 4.7683 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.4351 | 1.6502 | 1.4439 | 1.6502 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0039689 | 0.0049616 | 0.0014973 | 0.0049616 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8398 | 2.6041 | 3.1104 | 2.6041 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.556 | 37.159 | 56.74 | 56.74 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.32 | 78.423 | 67.687 | 67.687 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.217 | 78.355 | 67.54 | 67.54 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 81.155 | 87.946 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 81.155 | 87.946 | 70.537 | 70.537 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.595 |  |  | 41.595 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079318 | 0.13674 | 0.049865 | 0.13674 | model against transistors |
+| Gain, untrimmed at mid code, 10 mV input, typical corner (transistors) | 19.4 to 20.6 | 19.997 |  |  | 19.997 | transistors: every block extracted |
+| Gain, untrimmed at mid code, 10 mV input (transistors) | 19.4 to 20.6 | 19.997 | 19.991 | 19.983 | 19.983 | transistors: every block extracted |
+| Gain with a 10 mV input, code chosen at 27 C and held, every mismatch sample at each corner (transistors) | 19.8 to 20.2 | 19.991 to 20.008 | 19.985 to 20.001 | 19.98 to 19.996 | 19.98 | transistors: every block extracted |
+| Stretch: gain within 0.3 % after trim, every mismatch sample at each corner (transistors) | 19.94 to 20.06 | 19.991 to 20.008 | 19.985 to 20.001 | 19.98 to 19.996 | 19.98 | transistors: every block extracted |
+| Input offset, untrimmed, mean +- 3 sigma over the mismatch run at each corner, 10 periods after 0.5 ms (transistors) | +-60 uV | -10.203 to 8.1559 | -8.5239 to 6.0925 | -18.65 to 15.577 | -18.65 | transistors: every block extracted |
+| With 2 mV of OTA offset from a pair width skew: ripple loop settling time (transistors) | at most 1 ms | 0.175 | 0.175 | 0.12501 | 0.175 | transistors: every block extracted |
+| Ripple loop settles without oscillation: reversed-phase ripple over first-phase ripple, as a second-order loop at 50 degrees (transistors) | at most 18 % | 1.4364 | 0.12984 | 4.9333 | 4.9333 | transistors: every block extracted |
+| Output ripple peak to peak, 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 12 mV | 1.389 | 1.6013 | 1.3655 | 1.6013 | transistors: every block extracted |
+| Drift of the mean output over 1 to 2 ms, with 2 mV of OTA offset (transistors) | at most 1 mV/ms | 0.0038774 | 0.0050168 | 0.0014386 | 0.0050168 | transistors: every block extracted |
+| Input impedance from the mean input current (transistors) | at least 2 MOhm | 2.8413 | 2.604 | 3.1136 | 2.604 | transistors: every block extracted |
+| Input-referred noise at 100 Hz: .noise of OTA, ripple loop and bias resistors at the chopping frequency, folded by the model (model) | at most 100 nV/rtHz | 43.569 | 37.166 | 56.761 | 56.761 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Phase margin, differential loop, choppers held straight (transistors) | at least 50 deg | 73.198 | 78.285 | 67.522 | 67.522 | transistors: every block extracted |
+| Phase margin, differential loop, choppers held crossed (transistors) | at least 50 deg | 73.105 | 78.224 | 67.389 | 67.389 | transistors: every block extracted |
+| Phase margin, the weakest common-mode loop, choppers held straight (transistors) | at least 50 deg | 80.603 | 86.967 | 70.561 | 70.561 | transistors: every block extracted |
+| Phase margin, the weakest common-mode loop, choppers held crossed (transistors) | at least 50 deg | 80.603 | 86.967 | 70.561 | 70.561 | transistors: every block extracted |
+| Supply current, clocked, from a transient (transistors) | at most 50 uA | 41.716 |  |  | 41.716 | transistors: every block extracted |
+| Model against transistors: gain, at the same corner (model) | at most 0.3 % | 0.079908 | 0.13691 | 0.050438 | 0.13691 | model against transistors |
 | Model mismatch draws where the production trim picks a code other than the one that minimises the gain error (model) | at most 0 | 0 | 0 | 0 | 0 | model, 2000 draws |
-| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.06065 | -0.1325 | 0.5502 | 0.5502 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.997 | 19.992 | 19.983 | 19.983 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -1.9843 | 3.4249 | -0.35945 | 3.4249 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -1.921 | 3.5777 | -0.3553 | 3.5777 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Bias resistor's DC resistance from the model bench's block run on the extracted rbias; stands in for row rb of its own configuration, which can't run (signoff/pending) | at least 10 MOhm | 29.999 | 39.884 | 20.362 | 20.362 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Size of the OTA offset that the ripple bench runs with, from the input-pair skew written into its netlist (extracted OTA) | at least 2 mV | 2.5201 | 2.3361 | 2.8116 | 2.3361 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| With 2 mV of OTA offset and both ripple-loop integrators lifted (to 0.7 V, and to vdd - 0.1 V), the rest of the macro as the reset leaves it: ripple loop settling time, the worse of the two (transistors) | at most 1 ms | 0.175 | 0.175 | 0.175 | 0.175 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 13.998 | 16.712 | 12.403 | 16.712 | transistors: array, OTA, CMFB, bias, Rb extracted |
-| Input-referred noise at 100 Hz, design target at the typical corner: .noise folded by the model (model) | at most 45 nV/rtHz | 43.556 |  |  | 43.556 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
-| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.556 | 37.159 | 56.74 | 56.74 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Summing nodes' common mode minus vicm at the first clock edge, after the reset (transistors) | +-5 mV | 0.0606 | -0.1328 | 0.55015 | 0.55015 | transistors: every block extracted |
+| Gain, untrimmed at mid code, two-point from +-20 mV into 5 pF a side (transistors) | 19.4 to 20.6 | 19.997 | 19.992 | 19.982 | 19.982 | transistors: every block extracted |
+| Output common mode minus vocm at +20 mV of input, over the gain window (transistors) | +-50 mV | -8.5185 | -1.6912 | -8.5955 | -8.5955 | transistors: every block extracted |
+| Output common mode minus vocm at -20 mV of input, over the gain window (transistors) | +-50 mV | -8.4528 | -1.4977 | -8.5914 | -8.5914 | transistors: every block extracted |
+| Bias resistor's DC resistance from the model bench's block run on the extracted rbias; stands in for row rb of its own configuration, which can't run (signoff/pending) | at least 10 MOhm | 29.999 | 39.884 | 20.362 | 20.362 | transistors: every block extracted |
+| Size of the OTA offset that the ripple bench runs with, from the input-pair skew written into its netlist (extracted OTA) | at least 2 mV | 2.5201 | 2.3361 | 2.8116 | 2.3361 | transistors: every block extracted |
+| With 2 mV of OTA offset and both ripple-loop integrators lifted (to 0.7 V, and to vdd - 0.1 V), the rest of the macro as the reset leaves it: ripple loop settling time, the worse of the two (transistors) | at most 1 ms | 0.175 | 0.175 | 0.175 | 0.175 | transistors: every block extracted |
+| Largest excursion of the differential output from its median at the chopper edges, 10 mV input, 0.5 to 1 ms (transistors) | at most 20 mV | 14.012 | 16.681 | 12.403 | 16.681 | transistors: every block extracted |
+| Input-referred noise at 100 Hz, design target at the typical corner: .noise folded by the model (model) | at most 45 nV/rtHz | 43.569 |  |  | 43.569 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
+| Input-referred noise at 100 Hz, design target at every corner: .noise folded by the model (model) | at most 60 nV/rtHz | 43.569 | 37.166 | 56.761 | 56.761 | model: .noise of the blocks at 20 kHz and its odd harmonics, folded |
 
 The model's figures beside the transistor benches' (the model bench and the rows' benches of the same run; the transistor offset sigma is the row's 3-sigma span over 6):
 
@@ -111,20 +112,20 @@ The model's figures beside the transistor benches' (the model bench and the rows
 |---|---|---|---|---|---|---|
 | Gain at code 16, 10 mV, two-point | 20.013 | 19.997 | 20.018 | 19.99 | 19.995 | 19.985 |
 | Ripple loop settling (ms) | 0.175 | 0.175 | 0.175 | 0.175 | 0.175 | 0.12501 |
-| Reversed ripple (%) | 0 | 1.3118 | 0 | 0.021205 | 1.2694 | 4.7683 |
-| Output ripple, 1 to 2 ms (mVpp) | 1.2719 | 1.4351 | 1.2657 | 1.6502 | 1.3007 | 1.4439 |
-| Input offset, mean (uV) | 0 | -1.0725 | 0 | -1.1777 | 0 | -1.7842 |
-| Input offset, sigma (uV) | 1.9825 | 3.0484 | 1.5778 | 2.4326 | 4.0359 | 5.6172 |
+| Reversed ripple (%) | 0.049798 | 1.4364 | 0 | 0.12984 | 1.3869 | 4.9333 |
+| Output ripple, 1 to 2 ms (mVpp) | 1.1989 | 1.389 | 1.19 | 1.6013 | 1.2312 | 1.3655 |
+| Input offset, mean (uV) | 0 | -1.0233 | 0 | -1.2157 | 0 | -1.5365 |
+| Input offset, sigma (uV) | 1.9859 | 3.0597 | 1.5779 | 2.4361 | 4.0714 | 5.7043 |
 
 The noise estimate by part, folded to 100 Hz (noise bench of the same run, nV/rtHz):
 
 | Part | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Bias resistors | 33.134 | 26.332 | 45.449 |
-| OTA, CMFB and bias | 26.278 | 24.02 | 31.526 |
-| Ripple loop | 8.3964 | 6.8946 | 11.126 |
-| Array switches | 6.1889 | 7.9311 | 6.0081 |
-| Total | 43.556 | 37.159 | 56.74 |
+| OTA, CMFB and bias | 26.29 | 24.029 | 31.542 |
+| Ripple loop | 8.4225 | 6.8988 | 11.191 |
+| Array switches | 6.1888 | 7.9311 | 6.0081 |
+| Total | 43.569 | 37.166 | 56.761 |
 
 The five largest devices, each folded to 100 Hz over the computed harmonics and referred to the input (noise bench of the same run, nV/rtHz):
 
@@ -140,12 +141,12 @@ Chopper-edge spikes and the output common mode (clocked and clocked20 benches of
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Spike at 10 mV (mV) | 13.998 | 16.712 | 12.403 |
-| Back within 1 mV after an edge, 10 mV (us) | 1.765 | 0.97 | 1.965 |
-| Spike at +-20 mV (mV) | 28.033 | 32.461 | 25.482 |
-| Back within 1 mV after an edge, +-20 mV (us) | 2.455 | 2.345 | 2.47 |
-| Output common mode minus vocm at +20 mV (mV) | -1.9843 | 3.4249 | -0.35945 |
-| Output common mode minus vocm at -20 mV (mV) | -1.921 | 3.5777 | -0.3553 |
+| Spike at 10 mV (mV) | 14.012 | 16.681 | 12.403 |
+| Back within 1 mV after an edge, 10 mV (us) | 1.76 | 0.975 | 1.965 |
+| Spike at +-20 mV (mV) | 27.974 | 32.394 | 25.424 |
+| Back within 1 mV after an edge, +-20 mV (us) | 2.455 | 2.35 | 2.47 |
+| Output common mode minus vocm at +20 mV (mV) | -8.5185 | -1.6912 | -8.5955 |
+| Output common mode minus vocm at -20 mV (mV) | -8.4528 | -1.4977 | -8.5914 |
 <!-- end of results table -->
 
 ## Chopper edges and the sampling window
@@ -272,37 +273,72 @@ signoff/array.toml`.
 
 ![OTA layout](ota_layout.png) ![CMFB layout](cmfb_layout.png) ![Bias layout](bias_layout.png) ![Bias resistor layout](rbias_layout.png)
 
-The OTA, the CMFB and the bias are drawn the same way. In the OTA the input pair is a
+The OTA, the CMFB, the ripple loop and the bias are drawn the same way. In the OTA the input pair is a
 cross-coupled quad of fingers with dummies at the row ends, the NMOS loads and the cascodes are
 interdigitated, CH2's halves and the Miller capacitors with their zero resistors are mirrored
 about the axis, and the clock wires stay off sp, sn, d1p and d1n; the CMFB's sense devices and the
-bias diodes are common-centroid, and each block has substrate and well ties around it. Each is DRC
+bias diodes are common-centroid, and each block has substrate and well ties around it. The ripple
+loop's p half is drawn once and mirrored about its axis with the nets swapped (both integrators
+with their Cint, CH4's halves, Gm3's pair and its interleaved degeneration resistors), with its
+clocks down the side away from the sense nodes. Each is DRC
 clean, matches its schematic in LVS and has its own signed-off row from its extracted layout:
 
 | Block | Area | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | array | 62687 um^2 | Cin over Cfb at code 16 (19.4 to 20.6) | 20.027 | 20.029 | 20.024 |
 | ota | 21301 um^2 | DC gain a0_db (at least 80 dB) | 91.1 | 92.6 | 85.0 |
-| cmfb | 18823 um^2 | cm_error_mv (+-50 mV) | -0.005 | 0.004 | 0.001 |
+| cmfb | 13713 um^2 | cm_error_mv (+-50 mV) | -0.002 | 0.002 | 0.007 |
+| rrl | 9151 um^2 | ve_mv, mean +- 3 sigma of 20 samples (+-5 mV) | -1.59 to 1.89 | -1.58 to 1.89 | -1.62 to 1.92 |
 | bias | 3115 um^2 | unit_ua, one pb unit (0.9 to 1.1 uA) | 1.006 | 0.996 | 1.014 |
 | rbias | 7375 um^2 | rb_mohm (at least 10 MOhm) | 29.999 | 39.884 | 20.362 |
 
-Each figure from `signoff run signoff/BLOCK.toml` at commit 16df1e9 on the block's extracted layout;
-each run ended in SIGNOFF PASS with its planted layout fault caught. The bias resistor's figures
+Each figure from `signoff run signoff/BLOCK.toml` at commit c33a166 (within a clean-clone
+`.ci/run`) on the block's extracted layout; each run ended in SIGNOFF PASS with its planted layout
+fault caught. The bias resistor's figures
 are row rb_extracted of the ccia run named under Characteristics (the model bench's block run on
 the extracted cell): its own configuration passes DRC, LVS, extraction and its layout fault at
 commit 0f04f89, but signoff refuses its rb_value deck, which never uses the corner's vdd (the
 resistor has no supply pin), so it ends in SIGNOFF OPEN with a `tool:` row in signoff/pending.
-The bias resistor is six rhigh pieces, each one PCell folded into ten legs.
+The bias resistor is six rhigh pieces, each one PCell folded into ten legs, and each of the CMFB's
+four sense resistors is one PCell folded into 24 legs.
 
-The ripple loop is not drawn yet.
+![Macro layout](ccia_layout.png)
+
+The hard macro ccia is the drawn blocks assembled by `layout/ccia.py` (`make layout`), 272.8 x
+833.24 um (227308 um^2): from the top, the array, the two bias resistors side by side, the OTA
+mirrored in y (its input pair towards the array), the ripple loop with the bias line on its left,
+and the CMFB, on one mirror axis; supplies on a TopMetal2 ring (vdd outside and along the top, vss
+inside and along the bottom). outp runs down the left side and outn down the right; the clocks
+run down the right side, and none of their wires crosses sp, sn, d1p or d1n or comes within 20 um
+of them. Its LEF (`build/layout/ccia.lef`, written by Magic with each pin's direction and use
+added) has every pin flush with the outline (pin centres, x from the mirror axis, y from the
+bottom edge):
+
+| Pin | Metal | Edge | Position |
+|---|---|---|---|
+| inp, inn | Metal3 | top | x = -15.9, +15.9 um |
+| clkb, clk, rst | Metal3 | top | x = +99.01, +100.01, +101.01 um |
+| vdd | TopMetal2 | top | the top strap, whole width |
+| outp, outn | Metal3 | bottom | x = -81.68, +81.68 um |
+| vocm | Metal3 | bottom | x = +34.72 um |
+| vss | TopMetal2 | bottom | the bottom strap |
+| t0 .. t4 | Metal4 | right | y = 494.35 to 497.95 um, 0.9 um apart |
+| vicm | Metal4 | left | y = 329.11 um |
+| ib | Metal4 | left | y = 99.79 um |
+
+`signoff run signoff/macro.toml` at commit c33a166 (within the same clean-clone `.ci/run`) ended
+in SIGNOFF PASS: DRC clean, LVS of the flat layout against the schematics, the LEF true of the
+layout, and row macro_gain, the clocked bench on the flat extraction of the whole macro: a gain of
+19.991, 19.986 and 19.976 at tt, ss_cold and ff_hot (19.4 to 20.6; extracted layout). Its planted
+fault, the vocm and vicm pins swapped in the assembly, is caught by LVS. The macro's LVS netlist is
+`ip/ccia.sp` without its wire-load estimates (`doc/notes/macro-lvs-wire-loads.md`).
 
 ## Limitations
 
 The noise figure is an estimate from `.noise` with the choppers held, not a periodic noise
-analysis. The ripple loop is not drawn yet: it is simulated from its schematic with estimated
-wire loads; the macro is not assembled, so no row comes from a flat
-extraction of the whole macro.
+analysis. Only row macro_gain (`signoff/macro.toml`) comes from a flat extraction of the whole
+assembled macro; the other rows simulate the extracted blocks with the wiring between them as
+estimated loads.
 
 The offset row rests on 20 mismatch samples a corner and the trimmed gain on 5, with fixed
 seeds. The crossings of the specification's ranges that the sign-off corners leave out (slow and
