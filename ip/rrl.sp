@@ -24,6 +24,8 @@ xcmfb intp intn vicm cmdrive bias vdd vss rrl_cmfb
 
 * Gm3 correction pair
 xgm3 intp intn d1p d1n bias vdd vss rrl_gm3
+* drawn (layout/rrl.py): every bench simulates its extracted layout, so the schematic carries no
+* wire loads
 .ends rrl
 
 * CH4: transmission gates; clk high: a-ya, b-yb (straight); clkb high: a-yb, b-ya (crossed).
