@@ -210,7 +210,8 @@ project's sign-off. Its last line is the verdict: only `SIGNOFF PASS` is signed 
 
 CI (`.ci/run`) installs what it uses, runs `make test`, prints how long it took and prints
 `signoff/pending`. A clean-clone run at commit c33a166 took 1262 s for `make test` on 8 cores (133 CPU-minutes
-of user time), and ended green: every configuration SIGNOFF PASS but rbias, OPEN on its `tool:` row.
+of user time), and one at 8ee42f6 (a comment and the crossings configuration changed) 1358 s (145
+CPU-minutes); both ended green: every configuration SIGNOFF PASS but rbias, OPEN on its `tool:` row.
 `make signoff` runs the sign-off of ccia, the longest, beside the others.
 
 ## Benches
