@@ -144,7 +144,7 @@ caught.
 | Trim choice over the model's 2000 draws | 0 misses | 0 | every corner | model |
 | Summing nodes' common mode at the first clock edge, minus vicm (own row) | +-5 mV | 0.55 mV | ff_hot | transistors |
 | Output common mode minus vocm at +20 mV and -20 mV (own rows) | +-50 mV | -8.6 mV | ff_hot | transistors |
-| Chopper-edge spike of the output at 10 mV (own row) | 20 mV | 16.7 mV | ss_cold | transistors |
+| Chopper-edge spike of the output at 10 mV, bridge supplied from vdd (own row) | 20 mV | 16.7 mV | ss_cold | transistors |
 | Bias resistor, extracted, from the model bench's block run (own row, stands in for rb) | at least 10 MOhm | 20.4 MOhm | ff_hot | extracted rbias |
 | Gain of the whole macro extracted flat, mid code, 10 mV (macro_gain, `signoff/macro.toml`) | 19.4 to 20.6 | 19.976 | ff_hot | flat extraction of the assembled macro |
 
@@ -158,9 +158,9 @@ cmcontrol, which `ccia` joins. The output common mode at +-20 mV moved from with
 bench comes from a width skew of 0.08 on the p-side input fingers, written into a copy of the
 extracted OTA's netlist (`model/skew.py`, run by `benches/skewed.py`); the bench prints the
 offset it ran with: -2.52, -2.34 and -2.81 mV at tt, ss_cold and ff_hot. The macro's own OTA
-carries no skew. At +-20 mV of input the spike is at most 32.4 mV (ss_cold), and the output is
-back within 1 mV of its level 2.5 us after an edge at the most; the datasheet gives the sampling
-window.
+carries no skew. At +-20 mV of input, with the bridge supplied from vdd, the spike is at most
+32.4 mV (ss_cold), and the output is back within 1 mV of its level 2.5 us after an edge at the
+most; the datasheet gives the sampling window.
 
 Each drawn block's own configuration, from `signoff run` on it (extracted layout, tt / ss_cold /
 ff_hot, each at commit c33a166 within the clean-clone `.ci/run`, each SIGNOFF PASS with its planted fault

@@ -156,7 +156,9 @@ each output must supply about Cfb times its own voltage within the clock edge. T
 5 pF each way between its outputs (10 pF in all), which shares that charge with the loads. The
 differential output still dips towards zero at every edge, by the spike in the table above, and
 is back within 1 mV of where the half period ends after the time given there (at most 2.5 us over
-the corners, 3.1 us at the crossings in `doc/crossings.md`). A following ADC should sample the
+the corners, 3.1 us at the crossings in `doc/crossings.md`). The spike figures are for a bridge
+supplied from vdd, as on every bench, so the inputs sit at vdd/2. A bridge on a supply of its own
+that puts the inputs elsewhere can give a larger spike. A following ADC should sample the
 output in the last 20 us of each 25 us half period, that is from 5 us after a clock edge until
 the next edge. Averaged over a whole period the dips cost no gain that the rows do not already
 include.
